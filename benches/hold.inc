@@ -1,0 +1,60 @@
+* SUPPLY AND REFERENCES
+vdd vdd 0 {vdd}
+vcm_source vcm_ideal 0 {vdd/2}
+rvcm vcm_ideal vcm 100
+ibias vdd ibias 20u
+
+* STATIC HOLD PHASES
+* The clock generator is left out and its hold levels are applied
+vph1 ph1 0 0
+vph1b ph1b 0 {vdd}
+vph1d ph1d 0 0
+vph1c ph1c 0 0
+vph2 ph2 0 {vdd}
+vph2b ph2b 0 0
+
+* TRIM AT MID CODE, NORMAL MODE
+vtrim5 trim5 0 {vdd}
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vtrim4 trim4 0 0
+vcal cal 0 0
+vstrobe strobe 0 0
+
+* INPUTS
+rinp vcm_ideal inp 50
+rinn vcm_ideal inn 50
+
+* TRACK-AND-HOLD IN HOLD
+* As in sika_track, with the OTA's inputs and CMCTL brought out to the
+* nets ota_inp, ota_inn and cmctl for the bench to close or break
+xinswitchp inp botp ph1d vdd 0 sika_bootswitch
+xinswitchn inn botn ph1d vdd 0 sika_bootswitch
+xfbswitchp outp botp ph2 vdd 0 sika_bootswitch
+xfbswitchn outn botn ph2 vdd 0 sika_bootswitch
+xsampler botp botn topp topn outp outn vcm vcmi ph1 ph1b ph1c vdd 0 sika_sampler
+xota ota_inp ota_inn outp outn vcm vcmi ibias itrim trimp trimn ph1 ph1b ph2 ph2b vdd 0 cmfb cmctl sika_ota
+xcomparator outp outn strobe cal cmp vdd 0 sika_comparator
+xtrimdac trim0 trim1 trim2 trim3 trim4 trim5 cal itrim trimp trimn vdd 0 sika_trimdac
+Cwire_outp outp 0 25f
+Cwire_outn outn 0 25f
+
+* ADC SAMPLING LOAD
+xloadp outp 0 cap_cmim w=25.77u l=25.77u
+xloadn outn 0 cap_cmim w=25.77u l=25.77u
+
+* DC LEVELS
+* In hold the top plates and CMFB keep only charge, which .op cannot know.
+* Noiseless 10 Gohm paths stand in for it: each top plate at VCMI and fed
+* back from its own bottom plate as Cs is at DC, and CMCTL set by a servo
+* that puts the output common mode at VCM through a henry-scale inductor,
+* so none of them acts above a few hertz.
+rtopp topp vcmi 1e10 noisy=0
+rtopn topn vcmi 1e10 noisy=0
+rfbp botp topp 1e10 noisy=0
+rfbn botn topn 1e10 noisy=0
+boutcm outcm 0 v = (v(outp) + v(outn)) / 2
+bservo servo 0 v = {vdd/2} + 100 * (v(outcm) - v(vcm_ideal))
+lservo servo cmctl 1e9

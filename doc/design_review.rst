@@ -1,0 +1,151 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it. They worked concrete
+cases through it and recomputed its budgets, by hand and without
+simulation. A second reading of the plan and the specification found four
+more cases (S1 to S4). Each case below names the fix we took and the test or
+run that covers it. Where the cover is a figure, the figure and the run that
+made it are in the README's table of results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A single inverter after each bridge inverts CAL and TRIM, so the T/H
+       leaves reset in normal mode at code 31, the search runs to a rail and
+       the input switches stay off after READY.
+     - blocks function, SFDR and offset
+     - Every output of the logic passes through a buffer of two transistor
+       inverters in the d_cosim wrapper.
+     - calibrate prints the final code, which lies near 32 at tt without
+       mismatch.
+   * - R2
+     - An adc_bridge with an unknown band turns each CLK rise into 0, x, 1,
+       so the logic steps twice a cycle and judges every second bit on a
+       stale decision.
+     - blocks offset
+     - One threshold at VDD/2 on every bridge, delays of 10 to 100 ps on
+       the bridges and on d_cosim.
+     - calibrate prints the most edges of one trim bit in one cycle,
+       held to 1 by the trim_edges row.
+   * - R3
+     - CAL taken at CLK's rise cuts PH1C short and makes a runt on PH1D, so
+       the first sample after READY is wrong by up to 0.2 V.
+     - likely misses SFDR and agreement
+     - The clock generator takes CAL only while PH2 is high. READY rises
+       one cycle after cal falls, and records start with the sample after
+       READY.
+     - The ph1d_pulse and ph1c_pulse rows hold the shortest whole pulse of
+       the calibrate run to 20 ns. step prints the same figures. sine runs
+       at every corner.
+   * - R4
+     - PH1 shorts the outputs 0.5 to 1 ns after STROBE, before the
+       StrongARM has finished at ss_cold, so its offset acts two to three
+       times larger.
+     - likely misses offset
+     - In calibration PH2 falls at least 2 ns after STROBE. The comparator
+       integrates within 1 ns at ss_cold.
+     - The offset row over 10 seeds at four corners. ``make comparator``
+       prints the integration time at ss_cold.
+   * - R5
+     - Output stacks sized at -40 C leave triode at 105 C, and the gain at
+       the swing ends falls to 24 to 34 dB.
+     - blocks SFDR
+     - Stacks are sized at ss_hot, with 62 dB at VCM and 56 dB at VCM
+       +-0.2 V at every corner.
+     - loop prints the gain at VCM and at the swing ends. sine at every
+       corner.
+   * - R6
+     - With 1.65 pF per side and 60 degrees of margin, settling to 0.1%
+       takes 19.4 to 26 ns against 20.
+     - likely misses settling
+     - The hold loop is designed for 70 degrees, gm is 1.0 mS at ss_hot,
+       the comparator is isolated after calibration and the load is held to
+       1.5 pF.
+     - step at every corner, loop's phase margins.
+   * - R7
+     - Bottom-plate kT/C is 2kT/(beta Cs), and with the OTA's noise factor
+       near 6 the total reaches 229 to 249 uV against 250.
+     - risk to noise
+     - Input pair at gm/Id near 15, noise factor 4.5 or less, feedback
+       switch noise counted.
+     - noise prints each part at each 105 C corner.
+   * - R8
+     - A 30 um2 comparator pair and a one-sided residue of up to a step fail
+       one 10-seed set in 11 to 19.
+     - risk to offset
+     - Comparator pair of 60 um2 behind switches closed only in
+       calibration, and a CAL-steered half unit in the DAC that centres the
+       residue.
+     - The offset row.
+   * - R9
+     - When PH1D rises the bottom plate still holds the previous sample, so
+       the input switch sees the boost plus up to 0.4 V across gate and
+       drain.
+     - likely misses stress
+     - The bootstrapped switch keeps every device within the supply while
+       the plate slews.
+     - The stress row, with the full-scale sine and with full-scale steps
+       during hold (S4).
+   * - R10
+     - A sampling delay taken from PH1 and the switch alone leaves out the
+       track network's time constant, 5 to 9 mV at the zero crossing.
+     - likely misses agreement
+     - One effective delay per corner, fitted from the phase of a sine
+       through the source, switch, sampler and OTA input.
+     - Comes with the model, which is not built yet and stands in the
+       pending list.
+   * - R11
+     - The whole CI run is nearer 35 to 40 minutes than 25.
+     - risk to the CI time
+     - Calibration is cut to one settling cycle and four held samples. The
+       sine's CPU time and the CI time are measured.
+     - The README records both against the plan's budget.
+   * - S1
+     - With CLK low during a short reset, the clock generator's latch stays
+       in normal mode, edge 1 samples the input, and edge 2 keeps the MSB
+       on the input's decision. The search ends near 32 whatever the
+       offset.
+     - blocks offset
+     - The logic drops the decision read at edge 2 and reads CMP at edges
+       3 to 8. cal falls at edge 8 and READY rises at edge 9.
+     - calibrate holds CLK low until after reset, with the clock
+       generator's latch starting in normal mode and a full-scale input
+       during the search.
+   * - S2
+     - The CMFB network and the gates it controls meet inside sika_ota, so
+       once the OTA is extracted the loop bench has nowhere to break the
+       CMFB loop, and .op leaves the output common mode undefined.
+     - blocks the CMFB loop row after layout
+     - sika_ota has two more ports, CMFB (the network's output) and CMCTL
+       (the controlled gates), joined in sika_track.
+     - loop and noise break and bias the loop at those ports.
+   * - S3
+     - Released 0.1 us after the supply, the search runs while the OTA and
+       its CMFB are still starting, and READY rises on a wrong code.
+     - risk to offset in use
+     - rst_n must stay low, with CLK running, for 2 us after the supply and
+       IBIAS are up.
+     - startup holds reset for 2 us after the ramp, runs the search and
+       holds its offset to 4 mV in the startup_offset row.
+   * - S4
+     - The sine leaves 0.27 V between the held plate and the next input,
+       but a full-scale step during hold leaves 0.40 V, so a switch that
+       just passes with the sine can exceed the supply.
+     - risk to stress
+     - None in the plan. The bench now applies both.
+     - stress takes the worst ratio over the sine and over full-scale steps
+       during hold in both directions.
+
+Not faults, and kept: the feedback polarity, the trim direction, the order
+of the sampling edges at ff_cold, droop, supply current, the input switch's
+Ron spread against SFDR, and the trim range against the uncalibrated
+offset. The SFDR measurement leaves out bin 0, where a 4 mV residue stands
+at -40 dBc.
