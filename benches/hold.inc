@@ -32,8 +32,17 @@ rinn vcm_ideal inn 50
 * nets ota_inp, ota_inn and cmctl for the bench to close or break
 xinswitchp inp botp ph1d vdd 0 sika_bootswitch
 xinswitchn inn botn ph1d vdd 0 sika_bootswitch
-xfbswitchp outp botp ph2 vdd 0 sika_bootswitch
-xfbswitchn outn botn ph2 vdd 0 sika_bootswitch
+
+* FEEDBACK SWITCHES, STATIC
+* In .op the bootstrapped gate floats, because the boost capacitor's charge
+* has no DC level. Each feedback switch is stood in for by its main device,
+* copied from sika_bootswitch, with its gate at the output plus the boost
+* of 0.9 of the inner rail (VDD less 0.08 V) that the cell gives.
+xfbmainp botp gatefbp outp 0 sg13_lv_nmos w=42u l=0.13u ng=6 as=10.08p ad=7.98p ps=58.88u pd=44.28u
+xfbmainn botn gatefbn outn 0 sg13_lv_nmos w=42u l=0.13u ng=6 as=10.08p ad=7.98p ps=58.88u pd=44.28u
+bgatefbp gatefbp 0 v = v(outp) + 0.9 * ({vdd} - 0.08)
+bgatefbn gatefbn 0 v = v(outn) + 0.9 * ({vdd} - 0.08)
+
 xsampler botp botn topp topn outp outn vcm vcmi ph1 ph1b ph1c vdd 0 sika_sampler
 xota ota_inp ota_inn outp outn vcm vcmi ibias itrim trimp trimn ph1 ph1b ph2 ph2b vdd 0 cmfb cmctl sika_ota
 xcomparator outp outn strobe cal cmp vdd 0 sika_comparator
@@ -47,14 +56,18 @@ xloadn outn 0 cap_cmim w=25.77u l=25.77u
 
 * DC LEVELS
 * In hold the top plates and CMFB keep only charge, which .op cannot know.
-* Noiseless 10 Gohm paths stand in for it: each top plate at VCMI and fed
-* back from its own bottom plate as Cs is at DC, and CMCTL set by a servo
-* that puts the output common mode at VCM through a henry-scale inductor,
-* so none of them acts above a few hertz.
-rtopp topp vcmi 1e10 noisy=0
-rtopn topn vcmi 1e10 noisy=0
-rfbp botp topp 1e10 noisy=0
-rfbn botn topn 1e10 noisy=0
+* Noiseless 100 Mohm paths stand in for it and act only below a few kHz.
+* Each top plate is pulled to VCMI plus half the bottom plates' difference,
+* so the differential loop is closed at DC as Cs closes it in hold, while
+* the top plates' common mode stays at VCMI as the sampled charge keeps it.
+* voffset shifts the held outputs apart for the gain at the swing ends.
+* CMCTL is set by a servo that puts the output common mode at VCM through a
+* henry-scale inductor.
+btopp dctopp 0 v = v(vcmi) + (v(botp) - v(botn)) / 4 + v(offset) / 2
+btopn dctopn 0 v = v(vcmi) - (v(botp) - v(botn)) / 4 - v(offset) / 2
+voffset offset 0 dc 0
+rtopp topp dctopp 1e8 noisy=0
+rtopn topn dctopn 1e8 noisy=0
 boutcm outcm 0 v = (v(outp) + v(outn)) / 2
-bservo servo 0 v = {vdd/2} + 100 * (v(outcm) - v(vcm_ideal))
+bservo servo 0 v = 0.7 + 50 * (v(outcm) - v(vcm_ideal))
 lservo servo cmctl 1e9

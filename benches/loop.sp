@@ -1,15 +1,12 @@
 sika_track loop: hold loop and CMFB loop, each broken in AC, and the OTA's gain over the swing
 .include $ROOT/spice/sika_track.spice
 .include $ROOT/benches/hold.inc
-.param offset=0
 
 * HOLD-LOOP BREAK
 * DC passes through the inductors, the test signal enters through the
-* capacitors. offset shifts the outputs for the gain at the swing ends.
-lbreakp topp breakp 1e9
-lbreakn topn breakn 1e9
-voffsetp breakp ota_inn {offset/2}
-voffsetn breakn ota_inp {-offset/2}
+* capacitors
+lbreakp topp ota_inn 1e9
+lbreakn topn ota_inp 1e9
 cinjectp ota_inn injectp 1
 cinjectn ota_inp injectn 1
 vinjectp injectp 0 dc 0 ac 0.5
@@ -17,8 +14,9 @@ vinjectn injectn 0 dc 0 ac 0.5 180
 
 * CMFB BREAK
 * CMCTL is driven by the servo at DC and by the test signal in AC, and CMFB
-* carries the return
-vinjectcm injectcm 0 dc 0 ac 0
+* carries the return. Both loops are measured in one AC run, because the
+* differential test signal has no common mode and the circuit is symmetric.
+vinjectcm injectcm 0 dc 0 ac 1
 cinjectcm cmctl injectcm 1
 
 .control
@@ -43,10 +41,6 @@ meas ac gain_vcm find vdb(amplifier) at=1k
 echo "gain_db = $&gain_vcm"
 
 * CMFB LOOP
-alter vinjectp ac = 0
-alter vinjectn ac = 0
-alter vinjectcm ac = 1
-ac dec 20 1k 10g
 let cmloop = -v(cmfb) / v(cmctl)
 let gain_cm_db = vdb(cmloop)
 let phase_cm = 180 / pi * cph(cmloop)
@@ -58,31 +52,23 @@ echo "cmfb_pm_deg = $&cmfb_pm_deg"
 echo "cmfb_ugf_mhz = $&cmfb_ugf_mhz"
 
 * OTA GAIN AT THE SWING ENDS
-* An offset of 0.2 V either way puts the outputs 0.4 V apart, each side at
-* VCM +-0.2 V, through the DC feedback of one half
-alter vinjectcm ac = 0
-alter vinjectp ac = 0.5
-alter vinjectn ac = 0.5 180
-alterparam offset = -0.2
-reset
-op
-let swing_high = v(outp) - v(outn)
-echo "swing_high_v = $&swing_high"
-ac dec 10 1k 100k
-let amplifier = (v(outp) - v(outn)) / (v(ota_inp) - v(ota_inn))
-meas ac gain_high find vdb(amplifier) at=1k
-set gain_high = "$&gain_high"
-alterparam offset = 0.2
-reset
-op
-let swing_low = v(outp) - v(outn)
-echo "swing_low_v = $&swing_low"
-ac dec 10 1k 100k
-let amplifier = (v(outp) - v(outn)) / (v(ota_inp) - v(ota_inn))
-meas ac gain_low find vdb(amplifier) at=1k
-let gain_swing_db = gain_low
-if $gain_high lt gain_low
-  let gain_swing_db = $gain_high
+* The offset is swept from zero in small steps, each point starting from
+* the last, until the outputs are 0.4 V apart either way (each side at VCM
+* +-0.2 V). The gain is the slope of output over input along the sweep.
+dc voffset 0 0.3 0.005
+let vout = abs(v(outp) - v(outn))
+let slope = abs(deriv(v(outp) - v(outn)) / deriv(v(ota_inp) - v(ota_inn)))
+let slope_db = db(slope)
+meas dc gain_one find slope_db when vout=0.4
+set gain_one = "$&gain_one"
+dc voffset 0 -0.3 -0.005
+let vout = abs(v(outp) - v(outn))
+let slope = abs(deriv(v(outp) - v(outn)) / deriv(v(ota_inp) - v(ota_inn)))
+let slope_db = db(slope)
+meas dc gain_other find slope_db when vout=0.4
+let gain_swing_db = gain_other
+if $gain_one lt gain_other
+  let gain_swing_db = $gain_one
 end
 echo "gain_swing_db = $&gain_swing_db"
 .endc

@@ -3,8 +3,10 @@ sika_track noise: .noise in hold plus the sampled kT/C, an estimate
 .include $ROOT/benches/hold.inc
 
 * HOLD LOOP CLOSED
-vjoinp topp ota_inn 0
-vjoinn topn ota_inp 0
+* Through noiseless 1 ohm resistors, because zero-volt sources left the
+* operating point without a solution at ss_hot
+rjoinp topp ota_inn 1 noisy=0
+rjoinn topn ota_inp 1 noisy=0
 cjoincm cmfb cmctl 1
 
 * NOISE INPUT

@@ -22,14 +22,14 @@ binn insn 0 v = {vdd/2} - 0.2 * v(signal)
 * Every node of the four switches, named as in the cell
 save v(vdd) v(ready)
 + v(inp) v(inn) v(outp) v(outn) v(xdut.botp) v(xdut.botn) v(xdut.ph1d) v(xdut.ph2)
-+ v(xdut.xinswitchp.enb) v(xdut.xinswitchp.enbuf) v(xdut.xinswitchp.bt) v(xdut.xinswitchp.bb)
-+ v(xdut.xinswitchp.g) v(xdut.xinswitchp.x) v(xdut.xinswitchp.bi)
-+ v(xdut.xinswitchn.enb) v(xdut.xinswitchn.enbuf) v(xdut.xinswitchn.bt) v(xdut.xinswitchn.bb)
-+ v(xdut.xinswitchn.g) v(xdut.xinswitchn.x) v(xdut.xinswitchn.bi)
-+ v(xdut.xfbswitchp.enb) v(xdut.xfbswitchp.enbuf) v(xdut.xfbswitchp.bt) v(xdut.xfbswitchp.bb)
-+ v(xdut.xfbswitchp.g) v(xdut.xfbswitchp.x) v(xdut.xfbswitchp.bi)
-+ v(xdut.xfbswitchn.enb) v(xdut.xfbswitchn.enbuf) v(xdut.xfbswitchn.bt) v(xdut.xfbswitchn.bb)
-+ v(xdut.xfbswitchn.g) v(xdut.xfbswitchn.x) v(xdut.xfbswitchn.bi)
++ v(xdut.xinswitchp.rst) v(xdut.xinswitchp.vh) v(xdut.xinswitchp.reset_tail) v(xdut.xinswitchp.vl) v(xdut.xinswitchp.enb) v(xdut.xinswitchp.en_early) v(xdut.xinswitchp.enb_late)
++ v(xdut.xinswitchp.enbuf) v(xdut.xinswitchp.bb) v(xdut.xinswitchp.g) v(xdut.xinswitchp.bt) v(xdut.xinswitchp.x) v(xdut.xinswitchp.bi)
++ v(xdut.xinswitchn.rst) v(xdut.xinswitchn.vh) v(xdut.xinswitchn.reset_tail) v(xdut.xinswitchn.vl) v(xdut.xinswitchn.enb) v(xdut.xinswitchn.en_early) v(xdut.xinswitchn.enb_late)
++ v(xdut.xinswitchn.enbuf) v(xdut.xinswitchn.bb) v(xdut.xinswitchn.g) v(xdut.xinswitchn.bt) v(xdut.xinswitchn.x) v(xdut.xinswitchn.bi)
++ v(xdut.xfbswitchp.rst) v(xdut.xfbswitchp.vh) v(xdut.xfbswitchp.reset_tail) v(xdut.xfbswitchp.vl) v(xdut.xfbswitchp.enb) v(xdut.xfbswitchp.en_early) v(xdut.xfbswitchp.enb_late)
++ v(xdut.xfbswitchp.enbuf) v(xdut.xfbswitchp.bb) v(xdut.xfbswitchp.g) v(xdut.xfbswitchp.bt) v(xdut.xfbswitchp.x) v(xdut.xfbswitchp.bi)
++ v(xdut.xfbswitchn.rst) v(xdut.xfbswitchn.vh) v(xdut.xfbswitchn.reset_tail) v(xdut.xfbswitchn.vl) v(xdut.xfbswitchn.enb) v(xdut.xfbswitchn.en_early) v(xdut.xfbswitchn.enb_late)
++ v(xdut.xfbswitchn.enbuf) v(xdut.xfbswitchn.bb) v(xdut.xfbswitchn.g) v(xdut.xfbswitchn.bt) v(xdut.xfbswitchn.x) v(xdut.xfbswitchn.bi)
 tran 100p 1.4u
 
 meas tran supply find v(vdd) at=1n

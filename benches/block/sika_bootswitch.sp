@@ -1,25 +1,20 @@
-.title sika_bootswitch block bench
-
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.include ../../main/spice/sika_bootswitch.spice
-
-* CORNER
-.param vsupply=1.2
-.temp 27
+sika_bootswitch block bench: Ron, device stress, turn-off delay, hold and supply current
+.include $ROOT/spice/sika_bootswitch.spice
+.options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6
 
 * STIMULUS SELECTION
 .param run_ron=1
 .param run_step=0
 .param run_sine=0
 .param iload=200u
-.param vcm={vsupply/2}
+.param vcm={vdd/2}
 .param vswing=0.2
+.param en_fall=300p
 
 * SUPPLY AND CLOCK
-Vvdd vdd 0 {vsupply}
-Vclk enraw 0 PULSE(0 {vsupply} 1n 200p 300p 22.7n 50n)
+* EN is high for about 23 ns of every 50 ns, as PH1D is.
+Vvdd vdd 0 {vdd}
+Vclk enraw 0 PULSE(0 {vdd} 1n 200p {en_fall} 22.7n 50n)
 Rclk enraw en 100
 
 * INPUTS
@@ -48,8 +43,6 @@ Cwire_voutn voutn 0 20f
 
 * RON TEST CURRENT
 Iload voutp 0 PULSE(0 {run_ron*iload} 12n 500p 500p 7.5n 50n)
-
-.options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6
 
 .control
 define mx(a, b) ((a + b + abs(a - b)) / 2)
@@ -95,67 +88,67 @@ foreach run steps sine
   * DEVICE STRESS
   let smax = 0
   set worst = none
-  let st = stress(v(xp.bottom_reset), v(en), v(vdd))
+  let st = stress(v(xp.rst), v(en), v(xp.vh))
   if st > smax
     let smax = st
     set worst = xp.xmpb
   end
-  let st = stress(v(xp.reset_tail), v(en), 0)
+  let st = stress(v(xp.reset_tail), v(en), v(xp.vl))
   if st > smax
     let smax = st
     set worst = xp.xmnb
   end
-  let st = stress(v(xp.slow_head), v(en), v(vdd))
+  let st = stress(v(xp.enb), v(en), v(xp.vh))
   if st > smax
     let smax = st
     set worst = xp.xmpa
   end
-  let st = stress(v(xp.enb_slow), v(en), 0)
+  let st = stress(v(xp.enb), v(en), v(xp.vl))
   if st > smax
     let smax = st
     set worst = xp.xmna
   end
-  let st = stress(v(xp.slow_mid), v(xp.enb_slow), v(vdd))
+  let st = stress(v(xp.en_early), v(xp.enb), v(xp.vh))
   if st > smax
     let smax = st
     set worst = xp.xmps1
   end
-  let st = stress(v(xp.slow_mid), v(xp.enb_slow), 0)
+  let st = stress(v(xp.en_early), v(xp.enb), 0)
   if st > smax
     let smax = st
     set worst = xp.xmns1
   end
-  let st = stress(v(xp.slow_out), v(xp.slow_mid), v(vdd))
+  let st = stress(v(xp.enb_late), v(xp.en_early), v(xp.vh))
   if st > smax
     let smax = st
     set worst = xp.xmps2
   end
-  let st = stress(v(xp.slow_out), v(xp.slow_mid), 0)
+  let st = stress(v(xp.enb_late), v(xp.en_early), 0)
   if st > smax
     let smax = st
     set worst = xp.xmns2
   end
-  let st = stress(v(xp.enbuf), v(xp.slow_out), v(vdd))
+  let st = stress(v(xp.enbuf), v(xp.enb_late), v(xp.vh))
   if st > smax
     let smax = st
     set worst = xp.xmpe
   end
-  let st = stress(v(xp.enbuf), v(xp.slow_out), 0)
+  let st = stress(v(xp.enbuf), v(xp.enb_late), 0)
   if st > smax
     let smax = st
     set worst = xp.xmne
   end
-  let st = stress(v(xp.bb), v(xp.bottom_reset), 0)
+  let st = stress(v(xp.bb), v(xp.rst), 0)
   if st > smax
     let smax = st
     set worst = xp.xmn1
   end
-  let st = stress(v(vdd), v(xp.g), v(xp.bt))
+  let st = stress(v(xp.vh), v(xp.g), v(xp.bt))
   if st > smax
     let smax = st
     set worst = xp.xmp1
   end
-  let st = stress(v(xp.g), v(vdd), v(xp.enbuf))
+  let st = stress(v(xp.g), v(xp.vh), v(xp.enbuf))
   if st > smax
     let smax = st
     set worst = xp.xmnc
@@ -165,7 +158,7 @@ foreach run steps sine
     let smax = st
     set worst = xp.xmpt
   end
-  let st = stress(v(xp.x), v(xp.enbuf), v(vdd))
+  let st = stress(v(xp.x), v(xp.enbuf), v(xp.vh))
   if st > smax
     let smax = st
     set worst = xp.xmpx
@@ -190,67 +183,67 @@ foreach run steps sine
     let smax = st
     set worst = xp.xms
   end
-  let st = stress(v(xn.bottom_reset), v(en), v(vdd))
+  let st = stress(v(xn.rst), v(en), v(xn.vh))
   if st > smax
     let smax = st
     set worst = xn.xmpb
   end
-  let st = stress(v(xn.reset_tail), v(en), 0)
+  let st = stress(v(xn.reset_tail), v(en), v(xn.vl))
   if st > smax
     let smax = st
     set worst = xn.xmnb
   end
-  let st = stress(v(xn.slow_head), v(en), v(vdd))
+  let st = stress(v(xn.enb), v(en), v(xn.vh))
   if st > smax
     let smax = st
     set worst = xn.xmpa
   end
-  let st = stress(v(xn.enb_slow), v(en), 0)
+  let st = stress(v(xn.enb), v(en), v(xn.vl))
   if st > smax
     let smax = st
     set worst = xn.xmna
   end
-  let st = stress(v(xn.slow_mid), v(xn.enb_slow), v(vdd))
+  let st = stress(v(xn.en_early), v(xn.enb), v(xn.vh))
   if st > smax
     let smax = st
     set worst = xn.xmps1
   end
-  let st = stress(v(xn.slow_mid), v(xn.enb_slow), 0)
+  let st = stress(v(xn.en_early), v(xn.enb), 0)
   if st > smax
     let smax = st
     set worst = xn.xmns1
   end
-  let st = stress(v(xn.slow_out), v(xn.slow_mid), v(vdd))
+  let st = stress(v(xn.enb_late), v(xn.en_early), v(xn.vh))
   if st > smax
     let smax = st
     set worst = xn.xmps2
   end
-  let st = stress(v(xn.slow_out), v(xn.slow_mid), 0)
+  let st = stress(v(xn.enb_late), v(xn.en_early), 0)
   if st > smax
     let smax = st
     set worst = xn.xmns2
   end
-  let st = stress(v(xn.enbuf), v(xn.slow_out), v(vdd))
+  let st = stress(v(xn.enbuf), v(xn.enb_late), v(xn.vh))
   if st > smax
     let smax = st
     set worst = xn.xmpe
   end
-  let st = stress(v(xn.enbuf), v(xn.slow_out), 0)
+  let st = stress(v(xn.enbuf), v(xn.enb_late), 0)
   if st > smax
     let smax = st
     set worst = xn.xmne
   end
-  let st = stress(v(xn.bb), v(xn.bottom_reset), 0)
+  let st = stress(v(xn.bb), v(xn.rst), 0)
   if st > smax
     let smax = st
     set worst = xn.xmn1
   end
-  let st = stress(v(vdd), v(xn.g), v(xn.bt))
+  let st = stress(v(xn.vh), v(xn.g), v(xn.bt))
   if st > smax
     let smax = st
     set worst = xn.xmp1
   end
-  let st = stress(v(xn.g), v(vdd), v(xn.enbuf))
+  let st = stress(v(xn.g), v(xn.vh), v(xn.enbuf))
   if st > smax
     let smax = st
     set worst = xn.xmnc
@@ -260,7 +253,7 @@ foreach run steps sine
     let smax = st
     set worst = xn.xmpt
   end
-  let st = stress(v(xn.x), v(xn.enbuf), v(vdd))
+  let st = stress(v(xn.x), v(xn.enbuf), v(xn.vh))
   if st > smax
     let smax = st
     set worst = xn.xmpx
@@ -288,7 +281,6 @@ foreach run steps sine
   let ratio = smax / supply
   echo "stress_$run = $&ratio"
   echo "stress_worst_$run = $worst"
-
   if $pass = 0
     * TURN-OFF AND HOLD
     let half = supply / 2

@@ -8,10 +8,10 @@ Making MNX2 long and weak only traded the dip for a larger overshoot of x, becau
 
 ## Fix
 
-- MN1 is released slowly at turn-on (RB with CRB, about 400 ps), so it still holds the bottom plate while the charge is shared.
+- MN1 is released slowly at turn-on (RB, 16 kohm, with the MN1 gate), so it still holds the bottom plate while the charge is shared.
 - A 96 fF capacitor (XCBB) is placed on the bottom plate to absorb the remaining charge step.
 - A 19 fF capacitor (XCX) on x slows the MPT turn-on and damps the coupling from enbuf.
 
-The dip is now below 20 mV at tt. The residual stress of about 1.04 VDD comes from capacitive overshoots of 40 to 50 mV on x and on the enable inverters, each lasting a few tens of picoseconds.
+The dip is now below 25 mV at ss_cold and ss_hot, which the inner rails absorb.
 
 The long-L delay inverters and the NAND used in an earlier version were dropped. Their weakly driven nodes were kicked beyond the rails by the gate capacitance of the next stage, and the internal node of the NAND stack floated at -0.17 V through the whole track phase.
