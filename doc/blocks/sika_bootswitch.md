@@ -16,6 +16,8 @@ The internal nodes are vh, vl, rst, reset_tail, enb, en_early, enb_late, enbuf, 
 
 ## Results
 
+The figures below come from the schematic, from runs of the block bench (benches/block/sika_bootswitch.sp) at each corner, as `make block CELL=sika_bootswitch CORNER=...` runs it, made while the block was designed on 2026-12-24. They are not rerun in CI.
+
 Block bench at the sign-off corners (50 ohm source, 1 pF load to 0.35 V, EN at 20 MHz with 23 ns on time and a 300 ps fall). Ron is measured with a 200 uA step at the level given. Stress is the largest |Vgs|, |Vgd| or |Vds| of any transistor divided by the supply, over full-scale steps arriving in hold (both directions) and over a 9.0625 MHz full-scale sine.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |

@@ -25,6 +25,8 @@ The subcircuit parameter ph1d_wn (pull-down width in um, default 0.8) sets the P
 
 ## Results
 
+The figures below come from the schematic, from runs of the block bench (benches/block/sika_clockgen.sp) at each corner, as `make block CELL=sika_clockgen CORNER=...` runs it, made while the block was designed on 2026-12-24. They are not rerun in CI.
+
 The block bench (benches/block/sika_clockgen.sp) runs four calibration cycles, four normal cycles and four more calibration cycles with the estimated loads. Delays are taken at VDD/2 over every cycle of the run, and the worst value against each limit is listed.
 
 | Quantity | Limit | tt | ss_hot | ss_cold | ff_cold |

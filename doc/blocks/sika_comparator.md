@@ -16,6 +16,8 @@ The preamplifier is a 192 um by 2 um NMOS pair in weak inversion with 13 kohm rp
 
 ## Results
 
+The figures below come from the schematic, from runs of the block bench (benches/block/sika_comparator.sp) at each corner, as `make block CELL=sika_comparator CORNER=...` runs it, made while the block was designed on 2026-12-24. They are not rerun in CI.
+
 The block bench (benches/block/sika_comparator.sp) applies a differential input through 100 ohm and 1.5 pF per side during each hold and shorts it 2 ns after STROBE rises. Integration ends when x and y are half a supply apart, and both times are taken from STROBE at VDD/2. The 0.3 mV column comes from the same bench with vin set to 0.3 mV, and every decision at both levels was right at every corner.
 
 | Quantity | tt | ss_hot | ss_cold | ff_cold |
