@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all rtl sim test tcltest signoff comparator block clean
+.PHONY: all rtl sim test tcltest signoff noise_groups build_noise_groups comparator block clean
 
 all: rtl
 
@@ -12,6 +12,18 @@ rtl: build/rtl/sika_cal
 build/rtl/sika_cal: rtl/sika_cal.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# NOISE GROUPS
+# The noise bench's quiet lists, written from benches/hold.inc and the cells.
+# noise_groups renews the committed copy; signoff's rebuilt check compares
+# it with a fresh one in build/noise.
+noise_groups:
+	rm -rf benches/noise
+	tclsh tcl/noise_groups.tcl benches/noise
+
+build_noise_groups:
+	rm -rf build/noise
+	tclsh tcl/noise_groups.tcl build/noise
 
 # MAIN JOB
 sim: rtl
@@ -23,7 +35,7 @@ test: rtl tcltest signoff
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: rtl
+signoff: rtl build_noise_groups
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit $$?; \

@@ -26,22 +26,58 @@ vprobe probe_source 0 dc 0 ac 0
 * HOLD NOISE
 * Every device of the held circuit, integrated at the differential output
 noise v(outp,outn) vreference dec 20 1k 10g
-setplot noise2
-let hold = onoise_total
-let hold_uv = hold * 1e6
-echo "hold_uv = $&hold_uv"
+let hold = onoise_total * 1e6
+set hold = "$&hold"
+echo "hold_uv = $hold"
 
 * SAMPLED NOISE
 * Bottom-plate sampling leaves kT/Cs on each side, 2kT/(beta Cs) at the
 * differential output. beta is taken as 0.9, the plan's feedback factor.
 noise v(probe) vprobe dec 20 1k 100g
-setplot noise4
-let ktc = sqrt(2 / 0.9) * onoise_total
-let ktc_uv = ktc * 1e6
-echo "ktc_uv = $&ktc_uv"
+let ktc = sqrt(2 / 0.9) * onoise_total * 1e6
+set ktc = "$&ktc"
+echo "ktc_uv = $ktc"
 
 * ESTIMATE
-let noise_uv = sqrt(noise2.hold * noise2.hold + ktc * ktc) * 1e6
+let noise_uv = sqrt($hold * $hold + $ktc * $ktc)
 echo "noise_uv = $&noise_uv"
+
+* SHARES OF THE HOLD NOISE, AN ESTIMATE
+* Each group's share is what goes from the hold noise when the thermal and
+* flicker noise of its devices are turned off (the lists that
+* tcl/noise_groups.tcl writes): sqrt(hold^2 - without^2), as the groups'
+* noise is uncorrelated. reset brings every device's noise back before the
+* next group. What no group holds (comparator, gate and junction shot
+* noise) is the remainder.
+reset
+.include $ROOT/benches/noise/quiet_ota.inc
+noise v(outp,outn) vreference dec 20 1k 10g
+let share = sqrt(abs($hold * $hold - (onoise_total * 1e6)^2))
+set ota = "$&share"
+echo "ota_uv = $ota"
+
+reset
+.include $ROOT/benches/noise/quiet_cmfb.inc
+noise v(outp,outn) vreference dec 20 1k 10g
+let share = sqrt(abs($hold * $hold - (onoise_total * 1e6)^2))
+set cmfb = "$&share"
+echo "cmfb_uv = $cmfb"
+
+reset
+.include $ROOT/benches/noise/quiet_switches.inc
+noise v(outp,outn) vreference dec 20 1k 10g
+let share = sqrt(abs($hold * $hold - (onoise_total * 1e6)^2))
+set switches = "$&share"
+echo "switch_uv = $switches"
+
+reset
+.include $ROOT/benches/noise/quiet_dac.inc
+noise v(outp,outn) vreference dec 20 1k 10g
+let share = sqrt(abs($hold * $hold - (onoise_total * 1e6)^2))
+set dac = "$&share"
+echo "dac_uv = $dac"
+
+let rest = sqrt(abs($hold * $hold - $ota * $ota - $cmfb * $cmfb - $switches * $switches - $dac * $dac))
+echo "rest_uv = $&rest"
 .endc
 .end

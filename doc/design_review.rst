@@ -76,7 +76,9 @@ made it are in the README's table of results.
      - risk to noise
      - Input pair at gm/Id near 15, noise factor 4.5 or less, feedback
        switch noise counted.
-     - noise prints each part at each 105 C corner.
+     - noise prints kT/C and the OTA, CMFB, switch and DAC shares of the
+       hold noise at each 105 C corner, each the part that goes when the
+       group's device noise is turned off.
    * - R8
      - A 30 um2 comparator pair and a one-sided residue of up to a step fail
        one 10-seed set in 11 to 19.

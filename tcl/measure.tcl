@@ -289,29 +289,61 @@ proc measure::terminal_stress {rows columns devices supply} {
     return $worst
 }
 
-# MOS devices of one subcircuit in a SPICE file, as {name drain gate source}
-proc measure::subcircuit_mos {path cell} {
+# NETLISTS
+# Kit devices of one subcircuit in a SPICE file, or of the top level when
+# cell is empty, each as a dict: name, nodes, model (the subcircuit it
+# places, the last word before the parameters) and heading (the last comment
+# line in capitals above it, the file's section). Continuation lines are
+# joined and trailing ; or $ comments dropped.
+proc measure::spice_devices {path {cell ""}} {
     if {![file readable $path]} {
         error "measure: cannot read $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    # join continuation lines
     regsub -all {\n\+} $text " " text
-    set inside 0
+    set inside [expr {$cell eq ""}]
+    set seen $inside
+    set heading ""
     set devices {}
     foreach line [split $text \n] {
+        if {[regexp {^\*\s+([A-Z0-9][-A-Z0-9 ,.']*)$} [string trimright $line] -> title]} {
+            set heading $title
+            continue
+        }
+        regsub {\s[;$].*$} $line "" line
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] == 0} continue
         set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
-            set inside 1
+        if {$first eq ".subckt"} {
+            set inside [expr {$cell ne "" && [string equal -nocase [lindex $words 1] $cell]}]
+            if {$inside} {set seen 1}
+            set heading ""
         } elseif {$first eq ".ends"} {
-            if {$inside} break
-        } elseif {$inside && [string match x* $first] && [llength $words] >= 6
-                  && [regexp -nocase {^sg13_lv_[np]mos$} [lindex $words 5]]} {
-            lappend devices [lrange $words 0 3]
+            set inside [expr {$cell eq ""}]
+        } elseif {$inside && [string match x* $first]} {
+            set plain [lsearch -all -inline -not [lrange $words 1 end] *=*]
+            if {[llength $plain] < 2} {
+                error "measure: cannot read the device line '$line' of $path"
+            }
+            lappend devices [dict create name [lindex $words 0] \
+                nodes [lrange $plain 0 end-1] model [lindex $plain end] heading $heading]
+        }
+    }
+    if {!$seen} {
+        error "measure: no subcircuit $cell in $path"
+    }
+    return $devices
+}
+
+# MOS devices of one subcircuit in a SPICE file, as {name drain gate source}
+proc measure::subcircuit_mos {path cell} {
+    set devices {}
+    foreach device [spice_devices $path $cell] {
+        if {[regexp -nocase {^sg13_lv_[np]mos$} [dict get $device model]]
+            && [llength [dict get $device nodes]] == 4} {
+            lappend devices [list [dict get $device name] {*}[lrange [dict get $device nodes] 0 2]]
         }
     }
     if {[llength $devices] == 0} {

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
-set usage "usage: post.tcl sine|step|droop|calibrate|stress \[folder\]"
+set usage "usage: post.tcl sine|step|droop|calibrate|stress|noise \[folder\]"
 if {[llength $argv] < 1} {
     puts stderr $usage
     exit 2
@@ -142,6 +142,22 @@ if {[catch {
         }
         stress {
             stress $folder
+        }
+        noise {
+            # ngspice only warns at a quiet command that names a model,
+            # device or parameter it does not know, and goes on, so such a
+            # line in the log fails the shares
+            set path [file join $folder run.log]
+            if {![file readable $path]} {
+                error "noise: cannot read $path"
+            }
+            set channel [open $path r]
+            set refused [regexp -all -inline -line {^.*(?:Error|excess parameter|no such).*$} [read $channel]]
+            close $channel
+            if {[llength $refused] > 0} {
+                error "noise: ngspice refused [llength $refused] lines, the first: [lindex $refused 0]"
+            }
+            puts "quiet_refused = 0"
         }
         default {
             error $usage
