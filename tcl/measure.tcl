@@ -225,6 +225,19 @@ proc measure::high_pulses {rows column threshold} {
     return $widths
 }
 
+# The shortest of a list of pulse widths as a share of the longest, so that
+# a pulse cut short shows against the whole ones whatever the corner
+proc measure::shortest_share {widths} {
+    if {[llength $widths] < 2} {
+        error "measure: a share needs at least two pulses, got [llength $widths]"
+    }
+    set longest [tcl::mathfunc::max {*}$widths]
+    if {$longest <= 0} {
+        error "measure: no pulse has a width"
+    }
+    return [expr {[tcl::mathfunc::min {*}$widths] / double($longest)}]
+}
+
 # The most crossings that any one of the columns makes between two rising
 # edges of the clock column, counting from the first rising edge
 proc measure::most_edges_per_cycle {rows clock_column columns threshold} {

@@ -30,7 +30,8 @@ proc hold_window {folder} {
     return [list $start $stop $points]
 }
 
-# Shortest whole high pulse on the PH1D and PH1C columns of digital.txt,
+# Shortest whole high pulse on the PH1D and PH1C columns of digital.txt, in
+# ns and as a share of the longest,
 # whose first columns are time, VDD, CLK, PH1D and PH1C
 proc shortest_track_pulses {rows} {
     set threshold [expr {[lindex $rows end 1] / 2.0}]
@@ -40,6 +41,7 @@ proc shortest_track_pulses {rows} {
             error "no whole $name pulse in the record"
         }
         puts [format "%s_min_pulse_ns = %.3f" $name [expr {[tcl::mathfunc::min {*}$widths] * 1e9}]]
+        puts [format "%s_pulse_share = %.4f" $name [measure::shortest_share $widths]]
     }
 }
 

@@ -234,6 +234,22 @@ test pulses-open-start {a pulse already high at the start is left out} -body {
     measure::high_pulses {{0 1} {3 1} {3.2 0} {5 0} {5.2 1} {7 1} {7.2 0}} 1 0.5
 } -result 2.0
 
+test share-cut-last {a pulse of 20 among pulses of 25 reads 0.8 when it comes last} -body {
+    measure::shortest_share {25 25 20}
+} -result 0.8
+
+test share-cut-first {a pulse of 20 among pulses of 25 reads 0.8 when it comes first} -body {
+    measure::shortest_share {20 25 25}
+} -result 0.8
+
+test share-half {a pulse of half the width reads 0.5, not 2} -body {
+    measure::shortest_share {10e-9 20e-9}
+} -result 0.5
+
+test share-one-pulse {a single pulse has nothing to be compared with and fails} -body {
+    measure::shortest_share {25}
+} -returnCodes error -match glob -result {*at least two pulses*}
+
 test edges-most-later {two crossings in the second cycle give two} -body {
     measure::most_edges_per_cycle $logic_rows 1 {2} 0.5
 } -result 2
