@@ -29,7 +29,7 @@ xbufready aready READY VDD VSS sika_cal_buffer
 
 .subckt sika_cal_buffer A Y VDD VSS
 xp1 mid A VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; standard-cell drive
-xn1 mid A VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xn1 mid A VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; minimum, the first stage sees only the bridge
 xp2 Y mid VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; drives the DAC switches and clock latch
-xn2 Y mid VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn2 Y mid VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; twice xn1, drives a block input and its wire
 .ends

@@ -21,19 +21,19 @@ xeqp OUTP PH1B OUTN VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=
 * CALIBRATION SHORT
 * PH1C has no complement from the clock generator, so one is made here
 xph1cbp ph1cb PH1C VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; local inverter
-xph1cbn ph1cb PH1C VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xph1cbn ph1cb PH1C VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; half the PMOS width for an even edge
 xcalpn BOTP PH1C VCM VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; mid-rail level, long gate, settles 1 pF within track
-xcalpp BOTP ph1cb VCM VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcalpp BOTP ph1cb VCM VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; covers the NMOS near mid-rail at ss_cold
 xcalnn BOTN PH1C VCM VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; matched to the BOTP pair
-xcalnp BOTN ph1cb VCM VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcalnp BOTN ph1cb VCM VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; matched to xcalpp
 xcaleqn BOTP PH1C BOTN VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; equal plates whatever VCM's drop
-xcaleqp BOTP ph1cb BOTN VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcaleqp BOTP ph1cb BOTN VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; as xcalpp
 
 * WIRING ESTIMATES
 Cwire_topp TOPP VSS 8f       ; 40 um to the OTA input
-Cwire_topn TOPN VSS 8f
+Cwire_topn TOPN VSS 8f    ; matched to Cwire_topp
 Cwire_botp BOTP VSS 10f      ; 50 um between both bootstrapped switches
-Cwire_botn BOTN VSS 10f
+Cwire_botn BOTN VSS 10f    ; matched to Cwire_botp
 Cwire_ph1 PH1 VSS 15f        ; 80 um across the array
 
 .ends

@@ -24,12 +24,12 @@ xtrimdac TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL itrim trimp trimn VDD VSS sika_
 
 * WIRING ESTIMATES
 Cwire_outp OUTP VSS 25f      ; 120 um to the ADC and the comparator
-Cwire_outn OUTN VSS 25f
+Cwire_outn OUTN VSS 25f    ; matched to Cwire_outp
 Cwire_ph1d ph1d VSS 10f      ; 60 um to both input switches
 Cwire_ph2 ph2 VSS 10f        ; 60 um to both feedback switches
 Cwire_strobe strobe VSS 5f   ; 30 um to the comparator
 Cwire_itrim itrim VSS 5f     ; 30 um to the trim DAC
-Cwire_trimp trimp VSS 5f
-Cwire_trimn trimn VSS 5f
+Cwire_trimp trimp VSS 5f    ; 30 um from the trim DAC to the folding node
+Cwire_trimn trimn VSS 5f    ; matched to Cwire_trimp
 
 .ends
