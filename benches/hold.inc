@@ -71,3 +71,9 @@ rtopn topn dctopn 1e8 noisy=0
 boutcm outcm 0 v = (v(outp) + v(outn)) / 2
 bservo servo 0 v = 0.7 + 50 * (v(outcm) - v(vcm_ideal))
 lservo servo cmctl 1e9
+
+* OPERATING POINT
+* At ss_cold, -40 C and 1.08 V, .op finds no solution from zero, and the
+* transient fallback leaves the OTA unbiased. The outputs start at VCM,
+* where the servo holds their common mode.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2}

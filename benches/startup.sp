@@ -38,8 +38,9 @@ tran 100p 2.76u uic
 
 * COMMON MODE 2 US AFTER THE RAMP
 * Read at the end of the hold of that cycle
-meas tran cm find v(outp)/2 + v(outn)/2 - v(vcm_ideal) at=2099.5n
-let cm_error_mv = abs(cm) * 1e3
+let cm = (v(outp) + v(outn)) / 2 - v(vcm_ideal)
+meas tran cm_at find cm at=2099.5n
+let cm_error_mv = abs(cm_at) * 1e3
 echo "cm_error_mv = $&cm_error_mv"
 
 let vd = v(outp) - v(outn)

@@ -1,0 +1,55 @@
+#!/usr/bin/env tclsh
+# Prints the README's table of results from the report.json of a whole
+# `signoff run`: one line a row of the specification, with what signoff
+# wrote of it and whether it is met.
+#
+#   tclsh tcl/results_table.tcl build/signoff/sika_track/report.json
+#
+# A report without a spec check, or an item without a name, status or text,
+# fails.
+
+package require Tcl 8.6
+package require json
+
+namespace eval results_table {}
+
+proc results_table::table {path} {
+    if {![file readable $path]} {
+        error "results_table: cannot read $path"
+    }
+    set channel [open $path r]
+    set report [json::json2dict [read $channel]]
+    close $channel
+    if {![dict exists $report checks spec items]} {
+        error "results_table: $path has no spec check"
+    }
+    set lines [list "| row | figure, worst corner first | met |" "|---|---|---|"]
+    foreach item [dict get $report checks spec items] {
+        foreach key {name status text} {
+            if {![dict exists $item $key]} {
+                error "results_table: an item of $path has no $key"
+            }
+        }
+        switch -- [dict get $item status] {
+            pass    {set met yes}
+            fail    {set met no}
+            error   {set met "no figure"}
+            default {error "results_table: unknown status [dict get $item status]"}
+        }
+        # the pending reason is the project's own, and the README says it elsewhere
+        regsub {\s*\[open: .*\]$} [dict get $item text] "" text
+        lappend lines "| [dict get $item name] | [string map {| /} $text] | $met |"
+    }
+    return [join $lines \n]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: results_table.tcl REPORT.json"
+        exit 2
+    }
+    if {[catch {puts [results_table::table [lindex $argv 0]]} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,34 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl results_table.tcl]
+set cases [file join $here cases]
+
+test table-rows {each item gives one line, met or not, with the pending reason left out} -body {
+    results_table::table [file join $cases report_good.json]
+} -result [join {
+    {| row | figure, worst corner first | met |}
+    {|---|---|---|}
+    {| gain | 0.999 (at least 0.98, at most 1.02) at ss_hot; 4 values from 0.998 to 0.999 | yes |}
+    {| noise | 337 uV rms (at most 250) at tt temp=105 | no |}
+    {| loop | 1 of 4 runs gave no value / see the log | no figure |}
+} \n]
+
+test table-no-spec {a report without a spec check fails} -body {
+    results_table::table [file join $cases report_no_spec.json]
+} -returnCodes error -match glob -result {*has no spec check*}
+
+test table-no-status {an item without a status fails} -body {
+    results_table::table [file join $cases report_no_status.json]
+} -returnCodes error -match glob -result {*has no status*}
+
+test table-missing {a missing report fails} -body {
+    results_table::table [file join $cases no_such_report.json]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test table-garbled {a file that is not JSON fails} -body {
+    results_table::table [file join $cases samples_garbled.txt]
+} -returnCodes error -match glob -result {results_table*}
+
+cleanupTests
