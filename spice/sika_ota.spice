@@ -71,7 +71,7 @@ xmrps vcpr IBIAS VSS VSS sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u 
 * CMFB REFERENCE
 xmrt xref vbref VDD VDD sg13_lv_pmos w=6.4u l=0.5u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u  ; top device scaled by 1/10
 xmrc vbref vcpr xref VDD sg13_lv_pmos w=6u l=0.25u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; cascode scaled by 1/10
-xmrs vbref IBIAS VSS VSS sg13_lv_nmos w=3.45u l=1u ng=1 as=1.173p ad=1.173p ps=7.58u pd=7.58u  ; top current over 10, set so vbref meets the balance gate voltage
+xmrs vbref IBIAS VSS VSS sg13_lv_nmos w=3.85u l=1u ng=1 as=1.309p ad=1.309p ps=8.38u pd=8.38u  ; 12.8 uA, a tenth of the top current and 11% more, which centres the held common mode within +-10 mV over the corners
 xcbref vbref VSS cap_cmim w=10u l=10u  ; 150 fF holds vbref against the Cr charge
 
 * TOP-PLATE COMMON MODE
@@ -105,10 +105,11 @@ xmsw8p crnc PH2B vbref VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.
 * CMFB DC PATH
 * Weak subthreshold PMOS from each output to CMFB give CMFB a DC level near the output
 * common mode in .op and carry the CMCTL gate leakage. Their gate bias comes from a diode
-* at VCM, so the path tracks process and temperature and stays far above the 2 Mohm of
-* the refresh capacitors.
+* whose source sits at vbref, the level that CMFB holds in operation, so a leak device
+* whose CMFB end is the higher one still sees the diode's VSG. The path tracks process
+* and temperature and stays far above the 2 Mohm of the refresh capacitors.
 xmlkb vlk IBIAS VSS VSS sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; about 150 nA
-xmlkr VCM vlk vlk VDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; sets the leak gate 1000x stronger than the leak devices
+xmlkr vbref vlk vlk VDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; at vbref, the level CMFB holds, 1000x stronger than the leak devices
 xmlkp OUTP vlk CMFB VDD sg13_lv_pmos w=0.3u l=15u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; W/L 1/1000 of the diode
 xmlkn OUTN vlk CMFB VDD sg13_lv_pmos w=0.3u l=15u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; W/L 1/1000 of the diode
 .ends sika_ota
