@@ -59,8 +59,9 @@ made it are in the README's table of results.
      - Output stacks sized at -40 C leave triode at 105 C, and the gain at
        the swing ends falls to 24 to 34 dB.
      - blocks SFDR
-     - Stacks are sized at ss_hot, with 62 dB at VCM and 56 dB at VCM
-       +-0.2 V at every corner.
+     - Stacks are sized at ss_hot, for 62 dB at VCM and 56 dB at VCM
+       +-0.2 V at every corner. ss_hot reaches 59.0 and 50.3 dB, short
+       of that plan; SFDR there is 84.4 dBc.
      - loop prints the gain at VCM and at the swing ends. sine at every
        corner.
    * - R6
