@@ -103,7 +103,7 @@ The project needs these tools on the machine: ngspice 45 with the OSDI models of
 
 | what | measured | plan |
 |---|---|---|
-| tt sine, CPU time | 7 min 7 s for its 3.75 us transient (user 7 min 2.2 s, system 5.0 s of `time make sim`, 2026-12-24), 1.90 CPU min per us | 1.5 CPU min per us |
+| tt sine, CPU time | 7 min 7 s for its 3.75 us transient (user 7 min 2.2 s, system 5.0 s of `time make sim` on commit ddefef7, 2026-12-24, before the last change to the OTA's CMFB bias), 1.90 CPU min per us | 1.5 CPU min per us |
 | `make test` in .ci/run, wall time on 8 cores | 1000 s, 16.7 min (the CI run of 2026-12-24) | about 25 min for the transients, builds and fault copies left out |
 
 The sine runs 27% slower per simulated microsecond than the plan assumed, yet the whole CI run is shorter than its 25 minutes, because the benches built so far simulate 75 us of transients over all corners and seeds (sine 15, step 3.4, calibrate 34.3, droop 5.4, startup 11.0, stress 5.6), not the plan's 110 us. At the sine's rate that is 142 CPU minutes, or 17.7 minutes on 8 cores, near the 16.7 measured. The model, logic and flow runs still to come will add to it.
