@@ -62,14 +62,16 @@ xloadn outn 0 cap_cmim w=25.77u l=25.77u
 * the top plates' common mode stays at VCMI as the sampled charge keeps it.
 * voffset shifts the held outputs apart for the gain at the swing ends.
 * CMCTL is set by a servo that puts the output common mode at VCM through a
-* henry-scale inductor.
+* henry-scale inductor. The servo stays within the rails: unbounded, it
+* gave .op a second solution at ff_cold, with CMCTL at 30 V and the outputs
+* at VDD, held there by the top devices' gate current.
 btopp dctopp 0 v = v(vcmi) + (v(botp) - v(botn)) / 4 + v(offset) / 2
 btopn dctopn 0 v = v(vcmi) - (v(botp) - v(botn)) / 4 - v(offset) / 2
 voffset offset 0 dc 0
 rtopp topp dctopp 1e8 noisy=0
 rtopn topn dctopn 1e8 noisy=0
 boutcm outcm 0 v = (v(outp) + v(outn)) / 2
-bservo servo 0 v = 0.7 + 50 * (v(outcm) - v(vcm_ideal))
+bservo servo 0 v = max(0, min({vdd}, 0.7 + 50 * (v(outcm) - v(vcm_ideal))))
 lservo servo cmctl 1e9
 
 * OPERATING POINT

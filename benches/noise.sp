@@ -9,6 +9,14 @@ rjoinp topp ota_inn 1 noisy=0
 rjoinn topn ota_inp 1 noisy=0
 cjoincm cmfb cmctl 1
 
+* FEEDBACK FACTOR PROBE
+* A current across each join resistor acts as a voltage in series with the
+* OTA input, which the closed loop passes to the output as 1/beta. Their
+* AC value is set only for the beta run, in opposite phase so that they
+* add up across the differential input.
+ibetap topp ota_inn dc 0 ac 0
+ibetan topn ota_inp dc 0 ac 0 180
+
 * NOISE INPUT
 * .noise wants an input source with an AC value, and none of the circuit's
 * has one
@@ -30,11 +38,24 @@ let hold = onoise_total * 1e6
 set hold = "$&hold"
 echo "hold_uv = $hold"
 
+* FEEDBACK FACTOR
+* beta is Cs against the top-plate node's whole capacitance at this corner,
+* taken as the inverse of the closed-loop gain from a source in series with
+* the OTA input, at 1 MHz, far above the DC paths and below the loop's band
+alter ibetap acmag = 0.5
+alter ibetan acmag = 0.5
+ac lin 1 1meg 1meg
+let beta = 1 / mag(v(outp) - v(outn))
+set beta = "$&beta"
+echo "beta = $beta"
+alter ibetap acmag = 0
+alter ibetan acmag = 0
+
 * SAMPLED NOISE
 * Bottom-plate sampling leaves kT/Cs on each side, 2kT/(beta Cs) at the
-* differential output. beta is taken as 0.9, the plan's feedback factor.
+* differential output
 noise v(probe) vprobe dec 20 1k 100g
-let ktc = sqrt(2 / 0.9) * onoise_total * 1e6
+let ktc = sqrt(2 / $beta) * onoise_total * 1e6
 set ktc = "$&ktc"
 echo "ktc_uv = $ktc"
 
