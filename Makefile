@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all rtl sim test tcltest signoff noise_groups build_noise_groups comparator block clean
+.PHONY: all rtl sim test tcltest signoff noise_groups build_noise_groups comparator block crossings layout layout_png clean
 
 all: rtl
 
@@ -35,7 +35,7 @@ test: rtl tcltest signoff
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: rtl build_noise_groups
+signoff: rtl build_noise_groups layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit $$?; \
@@ -48,6 +48,23 @@ comparator:
 block:
 	@test -n "$(CELL)" || { echo "usage: make block CELL=sika_ota CORNER=tt"; exit 2; }
 	tclsh tcl/block.tcl $(CELL) $(CORNER)
+
+# CROSSING CORNERS
+# Every block bench and calibrate at the four crossings, three runs at a time
+crossings: rtl
+	tclsh tcl/crossings.tcl build/crossings/results.txt 3
+
+# LAYOUT
+# The OTA drawn by Magic from the kit's generators, and its picture
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/sika_ota.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	    layout/sika_ota.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s build/layout/sika_ota.gds
+
+layout_png: layout
+	$${PYTHON_EXE:-python3} layout/png.py build/layout/sika_ota.gds doc/sika_ota_layout.png
 
 clean:
 	rm -rf build

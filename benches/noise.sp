@@ -68,22 +68,9 @@ echo "noise_uv = $&noise_uv"
 * flicker noise of its devices are turned off (the lists that
 * tcl/noise_groups.tcl writes): sqrt(hold^2 - without^2), as the groups'
 * noise is uncorrelated. reset brings every device's noise back before the
-* next group. What no group holds (comparator, gate and junction shot
-* noise) is the remainder.
-reset
-.include $ROOT/benches/noise/quiet_ota.inc
-noise v(outp,outn) vreference dec 20 1k 10g
-let share = sqrt(abs($hold * $hold - (onoise_total * 1e6)^2))
-set ota = "$&share"
-echo "ota_uv = $ota"
-
-reset
-.include $ROOT/benches/noise/quiet_cmfb.inc
-noise v(outp,outn) vreference dec 20 1k 10g
-let share = sqrt(abs($hold * $hold - (onoise_total * 1e6)^2))
-set cmfb = "$&share"
-echo "cmfb_uv = $cmfb"
-
+* next group. The drawn OTA has no list, because extraction names its
+* devices afresh, so its noise is in the rest, with the comparator's and
+* the gate and junction shot noise.
 reset
 .include $ROOT/benches/noise/quiet_switches.inc
 noise v(outp,outn) vreference dec 20 1k 10g
@@ -98,7 +85,7 @@ let share = sqrt(abs($hold * $hold - (onoise_total * 1e6)^2))
 set dac = "$&share"
 echo "dac_uv = $dac"
 
-let rest = sqrt(abs($hold * $hold - $ota * $ota - $cmfb * $cmfb - $switches * $switches - $dac * $dac))
+let rest = sqrt(abs($hold * $hold - $switches * $switches - $dac * $dac))
 echo "rest_uv = $&rest"
 .endc
 .end

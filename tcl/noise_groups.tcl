@@ -7,12 +7,12 @@
 #   tclsh tcl/noise_groups.tcl FOLDER
 #
 # The groups follow the hold bench's own instances (benches/hold.inc):
-#   ota       sika_ota, all but its sections that name the CMFB
-#   cmfb      the sections of sika_ota that name the CMFB
 #   switches  sika_bootswitch, sika_sampler, and the kit MOS that the hold
 #             bench places itself as stand-ins for the feedback switches
 #   dac       sika_trimdac
-# sika_comparator and the bench's own parts are left in the remainder.
+# sika_comparator and the bench's own parts are left in the remainder, and
+# so is sika_ota: it is drawn, and the extracted netlist that the benches
+# simulate names its devices afresh, so no quiet list can name them.
 # A cell of the hold bench that is in none of these fails, so that a new
 # block is given its group.
 
@@ -20,7 +20,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval noise_groups {
     variable cells {
-        sika_ota        ota
+        sika_ota        rest
         sika_bootswitch switches
         sika_sampler    switches
         sika_trimdac    dac
@@ -57,7 +57,7 @@ proc noise_groups::quiet {path model} {
 # cells are read from folder spice
 proc noise_groups::groups {bench spice} {
     variable cells
-    set groups [dict create ota {} cmfb {} switches {} dac {} rest {}]
+    set groups [dict create switches {} dac {} rest {}]
     foreach top [measure::spice_devices $bench] {
         set instance [string tolower [dict get $top name]]
         set cell [string tolower [dict get $top model]]
@@ -70,12 +70,8 @@ proc noise_groups::groups {bench spice} {
             continue
         }
         foreach device [measure::spice_devices [file join $spice $cell.spice] $cell] {
-            set inner $group
-            if {$cell eq "sika_ota" && [string match *CMFB* [dict get $device heading]]} {
-                set inner cmfb
-            }
             set path $instance.[string tolower [dict get $device name]]
-            dict lappend groups $inner {*}[quiet $path [dict get $device model]]
+            dict lappend groups $group {*}[quiet $path [dict get $device model]]
         }
     }
     dict for {group commands} $groups {

@@ -11,30 +11,12 @@ proc groups_of {bench} {
 }
 
 # GROUPS
-test groups-ota {the input pair and its resistor are quieted in the OTA group, by path} -body {
-    dict get [groups_of hold.inc] ota
-} -result [list \
-    {altermod xota.xmin1:sg13g2_lv_pmos_psp fnto=0} \
-    {altermod xota.xmin1:sg13g2_lv_pmos_psp nfalw=0} \
-    {altermod xota.xmin1:sg13g2_lv_pmos_psp nfblw=0} \
-    {altermod xota.xmin1:sg13g2_lv_pmos_psp nfclw=0} \
-    {altermod xota.xmin1:sg13g2_lv_pmos_psp fntedgeo=0} \
-    {altermod xota.xmin1:sg13g2_lv_pmos_psp nfaedgelw=0} \
-    {altermod xota.xmin1:sg13g2_lv_pmos_psp nfbedgelw=0} \
-    {altermod xota.xmin1:sg13g2_lv_pmos_psp nfcedgelw=0} \
-    {altermod xota.xmin2:sg13g2_lv_pmos_psp fnto=0} \
-    {altermod xota.xmin2:sg13g2_lv_pmos_psp nfalw=0} \
-    {altermod xota.xmin2:sg13g2_lv_pmos_psp nfblw=0} \
-    {altermod xota.xmin2:sg13g2_lv_pmos_psp nfclw=0} \
-    {altermod xota.xmin2:sg13g2_lv_pmos_psp fntedgeo=0} \
-    {altermod xota.xmin2:sg13g2_lv_pmos_psp nfaedgelw=0} \
-    {altermod xota.xmin2:sg13g2_lv_pmos_psp nfbedgelw=0} \
-    {altermod xota.xmin2:sg13g2_lv_pmos_psp nfcedgelw=0} \
-    {alter @n.xota.xrref.nr1[sw_noise]=0}]
-
-test groups-cmfb {only the section that names the CMFB goes to the CMFB group, and its capacitor gives nothing} -body {
-    lsort -unique [lmap command [dict get [groups_of hold.inc] cmfb] {lindex $command 1}]
-} -result {xota.xmsw:sg13g2_lv_nmos_psp}
+test groups-drawn-ota {the drawn OTA gets no quiet command and stays in the remainder} -body {
+    set groups [groups_of hold.inc]
+    list [lsort [dict keys $groups]] \
+        [llength [lsearch -all -glob [concat [dict get $groups switches] [dict get $groups dac]] *xota.*]] \
+        [join [lsort -unique [lmap command [dict get $groups rest] {lindex $command 1}]] " "]
+} -result {{dac rest switches} 0 {@n.xota.xrref.nr1[sw_noise]=0 xota.xmin1:sg13g2_lv_pmos_psp xota.xmin2:sg13g2_lv_pmos_psp xota.xmsw:sg13g2_lv_nmos_psp}}
 
 test groups-nmos-model {an NMOS is quieted on the NMOS card, not the PMOS one} -body {
     lsort -unique [lmap command [dict get [groups_of hold.inc] dac] {lindex $command 1}]
