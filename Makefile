@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all rtl sim test tcltest signoff noise_groups build_noise_groups comparator block crossings layout layout_png clean
+.PHONY: all rtl sim test tcltest signoff noise_groups build_noise_groups comparator block crossings layout extract layout_png clean
 
 all: rtl
 
@@ -35,7 +35,7 @@ test: rtl tcltest signoff
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: rtl build_noise_groups layout
+signoff: rtl build_noise_groups extract
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit $$?; \
@@ -62,6 +62,12 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 	    layout/sika_ota.tcl < /dev/null > build/layout/magic.log 2>&1
 	test -s build/layout/sika_ota.gds
+
+# Magic's netlist with the fingers of each device merged back into one, which
+# every bench simulates in place of the one-device-a-finger extraction
+extract: layout
+	$(SIGNOFF) extract -D merged= --out build/extracted/log signoff/sika_ota.toml
+	tclsh tcl/merge_fingers.tcl build/extracted/sika_ota.spice build/extracted/sika_ota_merged.spice
 
 layout_png: layout
 	$${PYTHON_EXE:-python3} layout/png.py build/layout/sika_ota.gds doc/sika_ota_layout.png

@@ -1,12 +1,12 @@
 #!/usr/bin/env tclsh
 # Prints the README's table of results from the report.json of a whole
 # `signoff run`: one line a row of the specification, with what signoff
-# wrote of it and whether it is met.
+# wrote of it, the view it was simulated on and whether it is met.
 #
 #   tclsh tcl/results_table.tcl build/signoff/sika_track/report.json
 #
-# A report without a spec check, or an item without a name, status or text,
-# fails.
+# A report without a spec check or a list of inputs, or an item without a
+# name, status or text, fails.
 
 package require Tcl 8.6
 package require json
@@ -23,7 +23,11 @@ proc results_table::table {path} {
     if {![dict exists $report checks spec items]} {
         error "results_table: $path has no spec check"
     }
-    set lines [list "| row | figure, worst corner first | met |" "|---|---|---|"]
+    if {![dict exists $report inputs]} {
+        error "results_table: $path has no inputs"
+    }
+    set view [view [dict keys [dict get $report inputs]]]
+    set lines [list "| row | figure, worst corner first | view | met |" "|---|---|---|---|"]
     foreach item [dict get $report checks spec items] {
         foreach key {name status text} {
             if {![dict exists $item $key]} {
@@ -38,9 +42,24 @@ proc results_table::table {path} {
         }
         # the pending reason is the project's own, and the README says it elsewhere
         regsub {\s*\[open: .*\]$} [dict get $item text] "" text
-        lappend lines "| [dict get $item name] | [string map {| /} $text] | $met |"
+        lappend lines "| [dict get $item name] | [string map {| /} $text] | $view | $met |"
     }
     return [join $lines \n]
+}
+
+# The view that a run simulated: a drawn cell's layout among the inputs
+# means that its extracted netlist stood in for its schematic
+proc results_table::view {inputs} {
+    set drawn {}
+    foreach input $inputs {
+        if {[regexp {^build/layout/([A-Za-z0-9_]+)\.(gds|mag)$} $input -> cell]} {
+            lappend drawn $cell
+        }
+    }
+    if {[llength $drawn] == 0} {
+        return schematic
+    }
+    return "extracted [join [lsort $drawn] {, }], other cells schematic"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

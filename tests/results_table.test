@@ -8,12 +8,24 @@ set cases [file join $here cases]
 test table-rows {each item gives one line, met or not, with the pending reason left out} -body {
     results_table::table [file join $cases report_good.json]
 } -result [join {
-    {| row | figure, worst corner first | met |}
-    {|---|---|---|}
-    {| gain | 0.999 (at least 0.98, at most 1.02) at ss_hot; 4 values from 0.998 to 0.999 | yes |}
-    {| noise | 337 uV rms (at most 250) at tt temp=105 | no |}
-    {| loop | 1 of 4 runs gave no value / see the log | no figure |}
+    {| row | figure, worst corner first | view | met |}
+    {|---|---|---|---|}
+    {| gain | 0.999 (at least 0.98, at most 1.02) at ss_hot; 4 values from 0.998 to 0.999 | extracted sika_ota, other cells schematic | yes |}
+    {| noise | 337 uV rms (at most 250) at tt temp=105 | extracted sika_ota, other cells schematic | no |}
+    {| loop | 1 of 4 runs gave no value / see the log | extracted sika_ota, other cells schematic | no figure |}
 } \n]
+
+test view-schematic {a run with no drawn cell among its inputs is the schematic} -body {
+    results_table::view {spice/sika_ota.spice benches/sine.sp build/rtl/sika_cal}
+} -result schematic
+
+test view-drawn {every drawn cell is named, in order} -body {
+    results_table::view {build/layout/sika_trimdac.gds spice/sika_ota.spice build/layout/sika_ota.mag}
+} -result {extracted sika_ota, sika_trimdac, other cells schematic}
+
+test table-no-inputs {a report without its inputs fails} -body {
+    results_table::table [file join $cases report_no_inputs.json]
+} -returnCodes error -match glob -result {*has no inputs*}
 
 test table-no-spec {a report without a spec check fails} -body {
     results_table::table [file join $cases report_no_spec.json]

@@ -1,0 +1,2 @@
+* only a capacitor
+C1 A B 1f
