@@ -19,8 +19,38 @@ vinjectn injectn 0 dc 0 ac 0.5 180
 vinjectcm injectcm 0 dc 0 ac 1
 cinjectcm cmctl injectcm 1
 
+* RETURN-NODE LOADS
+* The break leaves the OTA's input capacitance off the top plates and the
+* CMCTL gates off CMFB. These stand in for them, set from a measurement of
+* each at 1 MHz before the loops are taken.
+creturnp topp 0 1f
+creturnn topn 0 1f
+creturncm cmfb 0 1f
+
 .control
 save all
+
+* INPUT AND CMCTL CAPACITANCE
+* Each measured with the other injection off
+alter vinjectcm acmag = 0
+ac lin 1 1meg 1meg
+let cin = -imag(i(vinjectp)) / (2 * pi * 1e6 * 0.5)
+set cin = "$&cin"
+alter vinjectcm acmag = 1
+alter vinjectp acmag = 0
+alter vinjectn acmag = 0
+ac lin 1 1meg 1meg
+let ccmctl = -imag(i(vinjectcm)) / (2 * pi * 1e6)
+set ccmctl = "$&ccmctl"
+alter vinjectp acmag = 0.5
+alter vinjectn acmag = 0.5
+let cin_ff = $cin * 1e15
+let ccmctl_ff = $ccmctl * 1e15
+echo "cin_ff = $&cin_ff"
+echo "ccmctl_ff = $&ccmctl_ff"
+alter creturnp c = $cin
+alter creturnn c = $cin
+alter creturncm c = $ccmctl
 
 * HOLD LOOP
 * T = -(TOPP - TOPN) / (INN - INP) at the OTA, positive at DC

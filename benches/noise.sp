@@ -17,6 +17,16 @@ cjoincm cmfb cmctl 1
 ibetap topp ota_inn dc 0 ac 0
 ibetan topn ota_inp dc 0 ac 0 180
 
+* INPUT CAPACITANCE PROBE
+* The series source above holds the OTA's gates at virtual ground, so its
+* beta leaves out their capacitance. It is measured apart, with the join
+* opened and the gates driven through these capacitors, which are
+* otherwise too small to load them.
+vcinp cin_sourcep 0 dc 0 ac 0
+vcinn cin_sourcen 0 dc 0 ac 0 180
+ccinp cin_sourcep ota_inn 1e-18
+ccinn cin_sourcen ota_inp 1e-18
+
 * NOISE INPUT
 * .noise wants an input source with an AC value, and none of the circuit's
 * has one
@@ -39,17 +49,45 @@ set hold = "$&hold"
 echo "hold_uv = $hold"
 
 * FEEDBACK FACTOR
-* beta is Cs against the top-plate node's whole capacitance at this corner,
-* taken as the inverse of the closed-loop gain from a source in series with
-* the OTA input, at 1 MHz, far above the DC paths and below the loop's band
+* beta is Cs against the top-plate node's whole capacitance at this corner.
+* The inverse of the closed-loop gain from a source in series with the OTA
+* input, at 1 MHz, far above the DC paths and below the loop's band, gives
+* all of it but the OTA's input capacitance, which is added as Cin/Cs.
 alter ibetap acmag = 0.5
 alter ibetan acmag = 0.5
 ac lin 1 1meg 1meg
-let beta = 1 / mag(v(outp) - v(outn))
-set beta = "$&beta"
-echo "beta = $beta"
+let series = 1 / mag(v(outp) - v(outn))
+set series = "$&series"
 alter ibetap acmag = 0
 alter ibetan acmag = 0
+
+alter rjoinp resistance = 1e9
+alter rjoinn resistance = 1e9
+alter ccinp c = 1
+alter ccinn c = 1
+alter vcinp acmag = 0.5
+alter vcinn acmag = 0.5
+ac lin 1 1meg 1meg
+let cin = -imag(i(vcinp)) / (2 * pi * 1e6 * 0.5)
+set cin = "$&cin"
+alter vcinp acmag = 0
+alter vcinn acmag = 0
+alter ccinp c = 1e-18
+alter ccinn c = 1e-18
+alter rjoinp resistance = 1
+alter rjoinn resistance = 1
+
+alter vprobe acmag = 1
+ac lin 1 1meg 1meg
+let cs = mag(i(vprobe)) / (2 * pi * 1e6)
+set cs = "$&cs"
+alter vprobe acmag = 0
+
+let cin_ff = $cin * 1e15
+echo "cin_ff = $&cin_ff"
+let beta = 1 / (1 / $series + $cin / $cs)
+set beta = "$&beta"
+echo "beta = $beta"
 
 * SAMPLED NOISE
 * Bottom-plate sampling leaves kT/Cs on each side, 2kT/(beta Cs) at the

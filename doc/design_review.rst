@@ -153,3 +153,90 @@ of the sampling edges at ff_cold, droop, supply current, the input switch's
 Ron spread against SFDR, and the trim range against the uncalibrated
 offset. The SFDR measurement leaves out bin 0, where a 4 mV residue stands
 at -40 dBc.
+
+Review of the quieter OTA
+-------------------------
+
+The change that brought the hold noise under its row (booster currents,
+booster output capacitors, a 1.3 times main path, a bandwidth capacitor
+across the outputs and a higher sink reference) was read by a reviewer who
+had no part in it. They reran the startup, step, loop, noise and calibrate
+benches on the schematic and made their own operating-point, DC-sweep and
+loop-injection runs at the four corners and two crossings. The sine, droop
+and stress benches were not part of that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - O1
+     - The CMFB replica xmrt kept one 6.4 um finger while the top devices
+       went to 7 um fingers, so at the same density its VSG was 8 mV
+       higher. The held common mode 2 us after a cold start came to
+       20.4 mV from VCM at ss_hot, over the 20 mV row.
+     - blocks startup
+     - xmrt is one 7 um finger of the top device. The reviewer's run gave
+       10.5, 9.9, 8.6 and -7.1 mV at ss_hot, tt, ff_cold and ss_cold.
+     - startup at every corner.
+   * - O2
+     - The loop bench broke the CMFB loop at CMCTL but left the CMCTL
+       gates off the return node, and the hold loop without the OTA's input
+       capacitance on the top plates, so the CMFB loop gain read eight
+       times too high (128 MHz for 17 MHz at ss_hot).
+     - risk to the loop rows
+     - The bench measures both capacitances at 1 MHz and loads the return
+       nodes with them before it takes the loops.
+     - loop prints cin_ff and ccmctl_ff beside the margins.
+   * - O3
+     - The noise bench's beta, from a source in series with the OTA input,
+       holds the gates at virtual ground and so leaves out the input
+       capacitance, which put kT/C 3 to 4% low.
+     - method, the row still held
+     - The bench measures the input capacitance with the join opened and
+       adds Cin/Cs to 1/beta.
+     - noise prints cin_ff and beta.
+   * - O4
+     - The higher sink reference takes 40 mV from the NMOS cascode at the
+       bottom of the swing. At ss_hot the gain at VCM +-0.2 V fell from
+       50.3 to 46.7 dB and the OTA's static HD3 from -78.7 to -73.2 dBc.
+       At ff, 1.08 V, 105 C with wcs passives the static HD3 reaches
+       -68.2 dBc. The reference is a resistor drop, so with bcs passives
+       at ss_hot the sinks sit 3 mV under VDSAT.
+     - risk to SFDR
+     - None yet. A lower-VDSAT cascode, or a reference that tracks the
+       sinks' VDSAT, is the way to recover it.
+     - sine at every corner; loop prints the gain at the swing ends.
+   * - O5
+     - The top devices sit below VDSAT at VCM (46 mV short at ss_hot), as
+       they did before the change, and the PMOS booster's input devices by
+       6 to 20 mV, which holds that booster's loop gain to 14 to 15 dB.
+     - risk to gain and noise
+     - None yet. More drop across xrrp, checked against the top of the
+       swing.
+     - loop and noise at every corner.
+   * - O6
+     - The NMOS boosters' local loops show 45 to 54 degrees of margin, and
+       the step bench rings after slewing (5.3 mV at ff_cold, down from
+       10.3 mV before the change).
+     - risk to settling
+     - None yet. More booster output capacitance or a series RC.
+     - step at every corner.
+   * - O7
+     - The OTA's output wire capacitors left the schematic one commit
+       before its layout key landed.
+     - process only, 20 fF against 2.5 pF
+     - The layout key now carries them.
+     - none needed.
+
+Checked and found sound by the same reading: the headroom at VCM of every
+other main-path and booster device at both slow corners, the top of the
+swing at ss_hot, start-up from zero at every corner with no booster latched,
+the hold-loop margin with the input capacitance in place (75 to 79 degrees),
+settling (15.1 ns at ss_hot), the CMFB refresh switches' time constant and
+CMCTL's range, the trim step, and the offset after calibration at tt over
+ten seeds.

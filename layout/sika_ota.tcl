@@ -282,7 +282,7 @@ set pswitch_p [list {p 1 0.5 1 OUTP crpo PH1B uuu} {p 1 0.5 1 crpc CMFB PH1B uuu
 set pswitch_n [list {p 1 0.5 1 OUTN crno PH1B uuu} {p 1 0.5 1 crnc CMFB PH1B uuu} \
     {p 1 0.5 1 VCM crno PH2B uuu} {p 1 0.5 1 crnc vbref PH2B uuu}]
 set reference [list {p 10 0.5 1 vbref vlk vlk uuu} {p 6 0.25 1 vcpr vrp vcpr uuu} \
-    {p 6.4 0.5 1 xref VDD vbref uuu} {p 6 0.25 1 vbref xref vcpr uuu}]
+    {p 7 0.5 1 xref VDD vbref uuu} {p 6 0.25 1 vbref xref vcpr uuu}]
 band 3 \
     [list n VSS d $switch_p] [list p VDD d $pswitch_p] \
     {p VDD d {{p 0.3 15 1 OUTP CMFB vlk uuu}}} \

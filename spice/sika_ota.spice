@@ -72,9 +72,9 @@ xmrpd vcpr vcpr vrp VDD sg13_lv_pmos w=6u l=0.25u ng=1 as=2.04p ad=2.04p ps=12.6
 xmrps vcpr IBIAS VSS VSS sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; 10 uA
 
 * CMFB REFERENCE
-xmrt xref vbref VDD VDD sg13_lv_pmos w=6.4u l=0.5u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u  ; a 6.4 um slice of the top device
+xmrt xref vbref VDD VDD sg13_lv_pmos w=7u l=0.5u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u  ; one 7 um finger of the top device, so its VSG at the same density matches
 xmrc vbref vcpr xref VDD sg13_lv_pmos w=6u l=0.25u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; a 6 um slice of the cascode
-xmrs vbref IBIAS VSS VSS sg13_lv_nmos w=3.85u l=1u ng=1 as=1.309p ad=1.309p ps=8.38u pd=8.38u  ; 12.8 uA, the top density and 11% more, which centres the held common mode within +-10 mV over the corners
+xmrs vbref IBIAS VSS VSS sg13_lv_nmos w=3.85u l=1u ng=1 as=1.309p ad=1.309p ps=8.38u pd=8.38u  ; 12.8 uA, the top density and 3% more, which keeps the held common mode within 11 mV of VCM from a cold start
 xcbref vbref VSS cap_cmim w=10u l=10u  ; 150 fF holds vbref against the Cr charge
 
 * TOP-PLATE COMMON MODE

@@ -76,28 +76,52 @@ rst_n of sika_cal must stay low, with CLK running, for at least 2 us after VDD a
 
 ## Building and testing
 
-The project needs these tools on the machine: ngspice 45 with the OSDI models of the kit, Icarus Verilog 13 with ngspice's ivlng library for d_cosim, the IHP SG13G2 kit under PDK_ROOT, Tcl 8.6 with tcllib and tcltest, and the sign-off command `signoff`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every check that failed stands in signoff/pending.
+The project needs these tools on the machine: ngspice 45 with the OSDI models of the kit, Icarus Verilog 13 with ngspice's ivlng library for d_cosim, Magic 8.3 for the drawn OTA, the IHP SG13G2 kit under PDK_ROOT, Tcl 8.6 with tcllib and tcltest, and the sign-off command `signoff`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every check that failed stands in signoff/pending.
 
 | command | what it does |
 |---|---|
 | `make sim` | builds the logic and runs the sine at typical, printing gain and SFDR |
-| `make test` | runs the tcltest cases of the measurements, then `signoff run` whole on each configuration in signoff/ |
+| `make test` | runs the tcltest cases of the measurements, builds the logic, the OTA's layout and its netlist, then `signoff run` whole on each configuration in signoff/ |
+| `make layout` | draws the OTA with Magic from the kit's device generators (layout/sika_ota.tcl) into build/layout/sika_ota.gds |
+| `make extract` | the layout's netlist from `signoff extract`, with each device's fingers merged back into one device (tcl/merge_fingers.tcl), which the benches simulate |
+| `make layout_png` | redraws doc/sika_ota_layout.png from the built layout with KLayout (layout/png.py) |
 | `make comparator` | the comparator's block bench at ss_cold, printing its integration time |
-| `make block CELL=sika_ota CORNER=ss_hot` | any block bench at one corner |
+| `make block CELL=sika_ota CORNER=ss_hot` | a block bench, or a full-circuit bench such as calibrate, at one corner or crossing, on the schematics |
+| `make crossings` | every block bench and calibrate at the four crossings of doc/crossings.md |
 
 .ci/run installs the Debian packages it uses, runs `make test` with an empty HOME, prints signoff/pending and fails on SIGNOFF FAIL or ERROR.
+
+## The drawn OTA
+
+sika_ota is drawn by layout/sika_ota.tcl and signed off alone by signoff/sika_ota.toml: zero DRC errors in the kit's deck, an LVS match, and the hold loop's phase margin on the extracted netlist at every corner. The input pair is common centroid (ABBA over BAAB, with dummies) in its own guard ring, the matched sinks, cascodes, top devices and booster pairs are interdigitated, and every well and substrate region is tied. signoff/sika_track.toml names the same layout, so every full-circuit bench simulates the extracted OTA while the other blocks stay schematics.
+
+Magic extracts each finger as a device of its own, which made the full-circuit transients 1.5 times slower than with the schematic OTA (140 s against 92 s of CPU for the first 300 ns of the step bench at ss_hot). `make extract` merges fingers that share every terminal and the length back into one device, with widths and junctions summed and every extracted capacitor kept, and both configurations simulate that netlist (110 s for the same run). signoff matches it against the schematic and checks that it holds Magic's capacitance.
+
+![sika_ota layout](doc/sika_ota_layout.png)
+
+The picture is drawn by `make layout_png` from the layout that `make layout` builds.
+
+## Checks the project does not write itself
+
+These are made by `signoff` alone, and the project writes no second script for them.
+
+- DRC of the drawn OTA runs the kit's main KLayout deck and its maximal deck. The deck's front-end rules include LU.b (every part of an N+ area outside a well within 20 um of a substrate tie), and its back-end rules hold the wide-line spacing rules of Metal1 to Metal5 and TopMetal2, so neither is measured again here.
+- LVS of the drawn OTA (Magic's extraction against spice/sika_ota.spice, matched by netgen), the extraction and the check that the merged netlist matches the schematic.
+- The comparison of signoff/*.limits.toml with the locked copies, and of the generated noise lists in benches/noise/ with a fresh build.
+- The planted faults: a patch applied to a copy of the project, whose row or check must then fail.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | spice/ | one SPICE subcircuit a cell, and sika_track.spice, the top level |
+| layout/ | the Magic script that draws sika_ota, and the picture's script |
 | rtl/ | sika_cal.sv and the d_cosim wrapper with its bridges and output buffers |
 | benches/ | the full-circuit ngspice decks, and block benches in benches/block/ |
-| tcl/ | the measurements (coherent SFDR and sine fit, settling, droop, device stress, pulse and edge counts), the benches' post script and the block runner |
-| tests/ | tcltest cases, with their inputs in tests/cases/ |
-| signoff/ | the configuration, the project's copy of the locked limits, and the pending list |
-| doc/ | the design review, block notes and the notes on design failures |
+| tcl/ | the measurements (coherent SFDR and sine fit, settling, droop, device stress, pulse and edge counts), the benches' post script, the block and crossing runners, and the finger merge |
+| tests/ | tcltest cases, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the two configurations, the project's copies of the locked limits, and the pending list |
+| doc/ | the design review, the crossings, block notes, the layout picture and the notes on design failures |
 
 ## Run time
 
