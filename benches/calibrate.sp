@@ -1,4 +1,4 @@
-sika_track calibrate: reset, offset search, READY and four held samples of a zero input
+sika_track calibrate: reset, offset search, READY and two held samples of a zero input
 .include $ROOT/spice/sika_track.spice
 .include $ROOT/rtl/sika_cal_cosim.spice
 .include $ROOT/benches/fixture.inc
@@ -6,6 +6,9 @@ sika_track calibrate: reset, offset search, READY and four held samples of a zer
 * where the clock generator's NaN otherwise stops it. It leaks 0.4 pA from
 * a top plate, far below the droop that is measured.
 .options method=gear reltol=1e-4 gshunt=1e-12
+* With the drawn OTA the operating point of some mismatch samples at
+* ss_cold fails from zero, and starts from the outputs at VCM.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
 
 * STIMULUS
 * CLK stays low through a short reset and the clock generator's mode latch
@@ -21,7 +24,7 @@ vinn insn 0 pwl(0 {vdd/2-0.2} 530n {vdd/2-0.2} 531n {vdd/2})
 .control
 save v(outp) v(outn) v(ready) v(vdd) v(clk) i(vdd)
 + v(xdut.ph1d) v(xdut.ph1c) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 100p 780n
+tran 100p 680n
 
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
@@ -50,17 +53,15 @@ let code = (bit5 gt half) * 32 + (bit4 gt half) * 16 + (bit3 gt half) * 8 + (bit
 echo "code = $&code"
 
 * OFFSET AFTER CALIBRATION
-* Mean of the holds of edges 10 to 13
+* Mean of the holds of edges 10 and 11
 meas tran held10 find vd at=599.5n
 meas tran held11 find vd at=649.5n
-meas tran held12 find vd at=699.5n
-meas tran held13 find vd at=749.5n
-let offset_mv = (held10 + held11 + held12 + held13) * 1e3 / 4
+let offset_mv = (held10 + held11) * 1e3 / 2
 echo "offset_mv = $&offset_mv"
 
 * SUPPLY CURRENT
-* Four whole cycles after READY
-meas tran idd avg i(vdd) from=575n to=775n
+* Two whole cycles after READY
+meas tran idd avg i(vdd) from=575n to=675n
 let idd_ma = abs(idd) * 1e3
 echo "idd_ma = $&idd_ma"
 

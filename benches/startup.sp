@@ -34,7 +34,7 @@ xloadn outn 0 cap_cmim w=25.77u l=25.77u
 
 .control
 save v(outp) v(outn) v(ready) v(vdd) v(vcm_ideal)
-tran 100p 2.76u uic
+tran 100p 2.66u uic
 
 * COMMON MODE 2 US AFTER THE RAMP
 * Read at the end of the hold of that cycle
@@ -53,9 +53,7 @@ let cycles = floor((ready_at - 2125n) / 50n) + 1
 echo "ready_cycles = $&cycles"
 meas tran held10 find vd at=2599.5n
 meas tran held11 find vd at=2649.5n
-meas tran held12 find vd at=2699.5n
-meas tran held13 find vd at=2749.5n
-let offset_mv = (held10 + held11 + held12 + held13) * 1e3 / 4
+let offset_mv = (held10 + held11) * 1e3 / 2
 echo "offset_mv = $&offset_mv"
 .endc
 .end

@@ -295,8 +295,8 @@ band 3 \
 # capacitors and resistors
 band 1 \
     {cap - - {{cap 36.5 VCMI VSS}}} \
-    {cap - - {{cap 4.08 crpo crpc} {cap 5.77 OUTP CMFB} {cap 16 OUTP OUTN flip} \
-        {cap 5.77 OUTN CMFB flip} {cap 4.08 crno crnc flip}}} \
+    {cap - - {{cap 8.16 crpo crpc} {cap 5.77 OUTP CMFB} {cap 16 OUTP OUTN flip} \
+        {cap 5.77 OUTN CMFB flip} {cap 8.16 crno crnc flip}}} \
     {res VSS d {{res 0.5 40 vrn VSS} {res 0.5 34.6 VDD vrp} {res 1 53.8 VDD cmis}}} \
     {cap - - {{cap 10 vbref VSS}}}
 
@@ -331,13 +331,29 @@ foreach entry $bands {
 # TRACKS
 # Nets with the most stubs lie nearest the row.
 proc track_width {net} {expr {[dict exists $::track_widths $net] ? [dict get $::track_widths $net] : 0.2}}
+# The clock tracks keep to the far side of a channel, 2 um from the rest,
+# because their coupling onto the held CMFB nodes moved the output common
+# mode by 70 mV in hold.
+set clocks {PH1 PH1B PH2 PH2B}
+set clock_gap 2.0
+proc clock_last {order} {
+    set rest {}
+    set clocked {}
+    foreach {net count} $order {
+        if {$net in $::clocks} {lappend clocked $net $count} else {lappend rest $net $count}
+    }
+    concat $rest $clocked
+}
+
 proc channel_height {channel} {
     set height 0.8
     if {[info exists ::channels($channel)]} {
         foreach net [dict keys $::channels($channel)] {
             set height [expr {$height + [track_width $net] + 0.4}]
+            if {$net in $::clocks} {set gap $::clock_gap}
         }
     }
+    if {[info exists gap]} {set height [expr {$height + $gap}]}
     return $height
 }
 
@@ -355,9 +371,14 @@ foreach size $sizes band [lsearch -all $sizes *] {
         set level [expr {$edge + $sign * 0.6}]
         set order {}
         if {[info exists channels($channel)]} {
-            set order [lsort -stride 2 -index 1 -integer -decreasing $channels($channel)]
+            set order [clock_last [lsort -stride 2 -index 1 -integer -decreasing $channels($channel)]]
         }
+        set apart 0
         foreach {net count} $order {
+            if {$net in $clocks && !$apart} {
+                set level [expr {$level + $sign * $clock_gap}]
+                set apart 1
+            }
             set half [expr {[track_width $net] / 2.0}]
             set level [expr {$level + $sign * ($half + 0.2)}]
             dict set track $channel $net [snap $level]

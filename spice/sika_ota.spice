@@ -86,8 +86,8 @@ xccmi VCMI VSS cap_cmim w=36.5u l=36.5u  ; 2 pF absorbs the top-plate charge on 
 * SWITCHED-CAPACITOR CMFB
 xcsp OUTP CMFB cap_cmim w=5.77u l=5.77u  ; 50 fF sense
 xcsn OUTN CMFB cap_cmim w=5.77u l=5.77u  ; 50 fF sense
-xcrp crpo crpc cap_cmim w=4.08u l=4.08u  ; 25 fF refresh
-xcrn crno crnc cap_cmim w=4.08u l=4.08u  ; 25 fF refresh
+xcrp crpo crpc cap_cmim w=8.16u l=8.16u  ; 100 fF refresh, so the extracted nodes' parasitics move the held common mode little
+xcrn crno crnc cap_cmim w=8.16u l=8.16u  ; matched to xcrp
 xmsw1n OUTP PH1 crpo VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; L 0.5 um passes mid-rail at ss cold
 xmsw1p OUTP PH1B crpo VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; L 0.5 um passes mid-rail at ss cold
 xmsw2n crpc PH1 CMFB VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; L 0.5 um passes mid-rail at ss cold
