@@ -17,7 +17,7 @@ Three mechanisms added up, each found by quieting one device at a time in copies
 - The NMOS booster reference moved from 0.22 to 0.26 V, so the sinks keep about 50 mV above VDSAT at ss_hot.
 - The main path is scaled by 1.3, and 0.38 pF across OUTP and OUTN limits the noise bandwidth. Settling at ss_hot went from 14.6 to 14.8 ns.
 
-At tt and 105 C the hold noise went from 318 uV to 268 uV with the booster currents and the new reference, to 215 uV with 125 fF booster output capacitors, and to 168 uV with the final sizes, the bandwidth capacitor and the main path scaled (the same scratch runs). The bench now gives 164 to 177 uV of hold noise and 192 to 209 uV in all at the three 105 C corners.
+At tt and 105 C the hold noise went from 318 uV to 268 uV with the booster currents and the new reference, to 215 uV with 125 fF booster output capacitors, and to 168 uV with the final sizes, the bandwidth capacitor and the main path scaled (the same scratch runs). In the CI run of commit 66baea9, with the OTA drawn and extracted, the bench gives 163 to 175 uV of hold noise and 192 to 207 uV in all at the three 105 C corners.
 
 ## Trap on the way
 
