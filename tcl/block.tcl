@@ -80,6 +80,36 @@ proc block::read_toml {path} {
     return $sections
 }
 
+# The comma-separated elements after an opening bracket at the start of
+# text, each read by parse, up to the closing bracket close, as {items rest}
+proc block::elements {text close what parse} {
+    set items {}
+    set text [string trimleft [string range $text 1 end]]
+    while {[string index $text 0] ne $close} {
+        if {$text eq ""} {
+            error "$what that does not close on its line"
+        }
+        lassign [{*}$parse $text] item text
+        lappend items $item
+        set text [string trimleft $text]
+        if {[string index $text 0] eq ","} {
+            set text [string trimleft [string range $text 1 end]]
+        } elseif {[string index $text 0] ne $close} {
+            error "$what that does not close on its line"
+        }
+    }
+    return [list $items [string range $text 1 end]]
+}
+
+# One key = value of an inline table, as {{key value} rest}
+proc block::pair {text} {
+    if {![regexp {^([A-Za-z0-9_-]+)\s*=(.*)$} $text -> key text]} {
+        error "an inline table that does not close on its line"
+    }
+    lassign [value $text] item rest
+    return [list [list $key $item] $rest]
+}
+
 # One value from the start of text, as {{type value} rest}
 proc block::value {text} {
     set text [string trimleft $text]
@@ -97,46 +127,19 @@ proc block::value {text} {
             return [list [list string $inner] $rest]
         }
         \[ {
-            set items {}
-            set text [string trimleft [string range $text 1 end]]
-            while {[string index $text 0] ne "\]"} {
-                if {$text eq ""} {
-                    error "an array that does not close on its line"
-                }
-                lassign [value $text] item text
-                lappend items $item
-                set text [string trimleft $text]
-                if {[string index $text 0] eq ","} {
-                    set text [string trimleft [string range $text 1 end]]
-                } elseif {[string index $text 0] ne "\]"} {
-                    error "an array that does not close on its line"
-                }
-            }
-            return [list [list array $items] [string range $text 1 end]]
+            lassign [elements $text "\]" "an array" value] items rest
+            return [list [list array $items] $rest]
         }
         \{ {
+            lassign [elements $text "\}" "an inline table" pair] pairs rest
             set table {}
-            set text [string trimleft [string range $text 1 end]]
-            while {[string index $text 0] ne "\}"} {
-                if {$text eq ""} {
-                    error "an inline table that does not close on its line"
-                }
-                if {![regexp {^([A-Za-z0-9_-]+)\s*=(.*)$} $text -> key text]} {
-                    error "an inline table that does not close on its line"
-                }
+            foreach {key item} [concat {*}$pairs] {
                 if {[dict exists $table $key]} {
                     error "$key is given twice"
                 }
-                lassign [value $text] item text
                 dict set table $key $item
-                set text [string trimleft $text]
-                if {[string index $text 0] eq ","} {
-                    set text [string trimleft [string range $text 1 end]]
-                } elseif {[string index $text 0] ne "\}"} {
-                    error "an inline table that does not close on its line"
-                }
             }
-            return [list [list table $table] [string range $text 1 end]]
+            return [list [list table $table] $rest]
         }
     }
     if {[regexp {^(true|false)(?![A-Za-z0-9_.:+-])(.*)$} $text -> word rest]} {
