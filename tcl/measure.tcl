@@ -304,9 +304,8 @@ proc measure::terminal_stress {rows columns devices supply} {
 
 # NETLISTS
 # Kit devices of one subcircuit in a SPICE file, or of the top level when
-# cell is empty, each as a dict: name, nodes, model (the subcircuit it
-# places, the last word before the parameters) and heading (the last comment
-# line in capitals above it, the file's section). Continuation lines are
+# cell is empty, each as a dict: name, nodes and model (the subcircuit it
+# places, the last word before the parameters). Continuation lines are
 # joined and trailing ; or $ comments dropped.
 proc measure::spice_devices {path {cell ""}} {
     if {![file readable $path]} {
@@ -318,13 +317,8 @@ proc measure::spice_devices {path {cell ""}} {
     regsub -all {\n\+} $text " " text
     set inside [expr {$cell eq ""}]
     set seen $inside
-    set heading ""
     set devices {}
     foreach line [split $text \n] {
-        if {[regexp {^\*\s+([A-Z0-9][-A-Z0-9 ,.']*)$} [string trimright $line] -> title]} {
-            set heading $title
-            continue
-        }
         regsub {\s[;$].*$} $line "" line
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] == 0} continue
@@ -332,7 +326,6 @@ proc measure::spice_devices {path {cell ""}} {
         if {$first eq ".subckt"} {
             set inside [expr {$cell ne "" && [string equal -nocase [lindex $words 1] $cell]}]
             if {$inside} {set seen 1}
-            set heading ""
         } elseif {$first eq ".ends"} {
             set inside [expr {$cell eq ""}]
         } elseif {$inside && [string match x* $first]} {
@@ -341,7 +334,7 @@ proc measure::spice_devices {path {cell ""}} {
                 error "measure: cannot read the device line '$line' of $path"
             }
             lappend devices [dict create name [lindex $words 0] \
-                nodes [lrange $plain 0 end-1] model [lindex $plain end] heading $heading]
+                nodes [lrange $plain 0 end-1] model [lindex $plain end]]
         }
     }
     if {!$seen} {
