@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all rtl sim test tcltest signoff noise_groups build_noise_groups comparator block crossings layout extract layout_png clean
+.PHONY: all rtl sim test tcltest signoff noise_groups build_noise_groups comparator block crossings layout extract layout_png model-spectrum logic flow supply-split area ph1d-sweep plots datasheet clean
 
 all: rtl
 
@@ -71,6 +71,50 @@ extract: layout
 
 layout_png: layout
 	$${PYTHON_EXE:-python3} layout/png.py build/layout/sika_ota.gds doc/sika_ota_layout.png
+
+# LOGIC BENCH AND FLOW
+logic:
+	tclsh tcl/logic.tcl
+
+flow:
+	tclsh tcl/flow.tcl
+
+# SUPPLY CURRENT AND AREA
+# Each block's supply current from one calibrate run at tt, and each
+# block's area, for the datasheet
+supply-split: rtl extract
+	tclsh tcl/supply_split.tcl build/supply doc/supply_by_block.txt
+
+area: layout
+	tclsh tcl/area_estimate.tcl build/area doc/area.txt
+
+# MODEL
+# The model over 1024 coherent samples at each corner, with the parameters
+# that the model bench of a sign-off run fitted there
+RUN ?= build/signoff/sika_track
+model-spectrum: rtl
+	tclsh tcl/model_spectrum.tcl $(RUN) doc/model_spectrum.txt
+
+# DATASHEET
+# PH1D's fall swept at tt on copies of signoff's sine deck, three runs at a
+# time; the datasheet's figures and tables from the data of a named
+# sign-off run
+GNUPLOT = command -v gnuplot >/dev/null || apt-get install -y -q --no-install-recommends gnuplot-nox
+
+ph1d-sweep: rtl extract
+	$(GNUPLOT)
+	tclsh tcl/ph1d_sweep.tcl build/ph1d doc/ph1d_sweep.txt
+
+plots:
+	$(GNUPLOT)
+	tclsh tcl/plot_data.tcl $(RUN) doc/plots
+	gnuplot doc/plots/sine_spectrum.gp
+	gnuplot doc/plots/settling_step.gp
+	gnuplot doc/plots/offset_histogram.gp
+	gnuplot doc/plots/ph1d_sweep.gp
+
+datasheet:
+	tclsh tcl/corner_table.tcl $(RUN) doc/datasheet.md
 
 clean:
 	rm -rf build

@@ -24,7 +24,8 @@ vinn insn 0 pwl(0 {vdd/2-0.2} 530n {vdd/2-0.2} 531n {vdd/2})
 .control
 save v(outp) v(outn) v(ready) v(vdd) v(clk) i(vdd)
 + v(xdut.ph1d) v(xdut.ph1c) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 100p 680n
+* Time steps are bounded at 0.5 ns, as in the sine bench
+tran 100p 680n 0 0.5n
 
 meas tran supply find v(vdd) at=1n
 let half = supply / 2

@@ -85,13 +85,21 @@ echo "cmfb_ugf_mhz = $&cmfb_ugf_mhz"
 * The offset is swept from zero in small steps, each point starting from
 * the last, until the outputs are 0.4 V apart either way (each side at VCM
 * +-0.2 V). The gain is the slope of output over input along the sweep.
+* Each sweep's outputs and inputs are written for the model's gain curve.
+set wr_singlescale
 dc voffset 0 0.3 0.005
+let vo = v(outp) - v(outn)
+let vi = v(ota_inp) - v(ota_inn)
+wrdata swing_up.txt vo vi
 let vout = abs(v(outp) - v(outn))
 let slope = abs(deriv(v(outp) - v(outn)) / deriv(v(ota_inp) - v(ota_inn)))
 let slope_db = db(slope)
 meas dc gain_one find slope_db when vout=0.4
 set gain_one = "$&gain_one"
 dc voffset 0 -0.3 -0.005
+let vo = v(outp) - v(outn)
+let vi = v(ota_inp) - v(ota_inn)
+wrdata swing_down.txt vo vi
 let vout = abs(v(outp) - v(outn))
 let slope = abs(deriv(v(outp) - v(outn)) / deriv(v(ota_inp) - v(ota_inn)))
 let slope_db = db(slope)

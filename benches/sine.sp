@@ -9,15 +9,21 @@ sika_track sine: 64 coherent held samples of 9.0625 MHz, 0.8 Vpp differential
 
 * STIMULUS
 * Edge n after the release of reset rises at 75 + 50n ns. READY rises at
-* edge 9, and the record takes edges 10 to 73.
+* edge 9, and the record takes the edges from 10 on, 64 of them here. The
+* model's bench runs this deck with a shorter record.
+.csparam records=64
 vclk clk_src 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
 vreset rst_n 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 100n 0 100.1n {vdd})
 vinp insp 0 sin({vdd/2} 0.2 9.0625meg 0 0 17)
 vinn insn 0 sin({vdd/2} -0.2 9.0625meg 0 0 17)
 
 .control
-save v(outp) v(outn) v(ready) v(vdd)
-tran 100p 3.75u
+save v(outp) v(outn) v(ready) v(vdd) v(clk) v(xdut.ph1)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+let stop = 550n + records * 50n
+* Time steps are bounded at 0.5 ns rather than tran's 100 ps, which took
+* a fifth more time for the same held samples
+tran 100p $&stop 0 0.5n
 
 * READY before the record
 meas tran supply find v(vdd) at=1n
@@ -28,11 +34,33 @@ echo "ready_cycles = $&cycles"
 
 let vd = v(outp) - v(outn)
 
+* OFFSET AT CODE 32, IN CALIBRATION
+meas tran before find vd at=199.5n
+let before_mv = before * 1e3
+echo "offset_before_mv = $&before_mv"
+
+* FINAL CODE
+meas tran bit0 find v(trim0) at=560n
+meas tran bit1 find v(trim1) at=560n
+meas tran bit2 find v(trim2) at=560n
+meas tran bit3 find v(trim3) at=560n
+meas tran bit4 find v(trim4) at=560n
+meas tran bit5 find v(trim5) at=560n
+let code = (bit5 gt half) * 32 + (bit4 gt half) * 16 + (bit3 gt half) * 8 + (bit2 gt half) * 4 + (bit1 gt half) * 2 + (bit0 gt half)
+echo "code = $&code"
+
+* PH1 FALL AFTER CLK
+* At the first edge of the record
+meas tran clk_rise when v(clk)=$&half rise=1 td=570n
+meas tran ph1_fall when v(xdut.ph1)=$&half fall=1 td=570n
+let ph1_delay_ns = (ph1_fall - clk_rise) * 1e9
+echo "ph1_delay_ns = $&ph1_delay_ns"
+
 * HELD SAMPLES
 * Each is read 0.5 ns before CLK falls, at the end of its hold
 shell rm -f samples.txt
 let k = 0
-while k < 64
+while k < records
   let at = 575n + k * 50n + 24.5n
   meas tran held find vd at=$&at
   echo "$&k $&held" >> samples.txt

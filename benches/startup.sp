@@ -34,7 +34,8 @@ xloadn outn 0 cap_cmim w=25.77u l=25.77u
 
 .control
 save v(outp) v(outn) v(ready) v(vdd) v(vcm_ideal)
-tran 100p 2.66u uic
+* Time steps are bounded at 0.5 ns, as in the sine bench
+tran 100p 2.66u 0 0.5n uic
 
 * COMMON MODE 2 US AFTER THE RAMP
 * Read at the end of the hold of that cycle

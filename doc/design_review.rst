@@ -104,8 +104,9 @@ made it are in the README's table of results.
      - likely misses agreement
      - One effective delay per corner, fitted from the phase of a sine
        through the source, switch, sampler and OTA input.
-     - Comes with the model, which is not built yet and stands in the
-       pending list.
+     - The model bench fits one delay at each corner from the phase of
+       the transistor sine's held samples, and the agreement row holds
+       the model to the transistors.
    * - R11
      - The whole CI run is nearer 35 to 40 minutes than 25.
      - risk to the CI time

@@ -45,9 +45,10 @@ Xcgn2 ph1cp ph1dly cgns VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p
 Xcgn3 cgns mode VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ stacked, doubled
 
 * PH1D AND PH1C DRIVERS
-* ph1d_wn is the pull-down width in um. The fall into 0.1 pF is about 0.25 ns/ph1d_wn at tt (0.32 gives 800 ps, 1.2 gives 200 ps).
+* ph1d_wn is the pull-down width in um. In sika_track at tt, 0.8 um gives a
+* fall of 200 ps from 90% to 10% of VDD and 0.15 um gives 670 ps (doc/ph1d_sweep.txt).
 Xph1dp PH1D ph1dp VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ rise into 0.1 pF
-Xph1dn PH1D ph1dp VSS VSS sg13_lv_nmos w={ph1d_wn*1e-6} l=0.13u ng=1 as={ph1d_wn*0.34e-12} ad={ph1d_wn*0.34e-12} ps={2*(ph1d_wn+0.34)*1e-6} pd={2*(ph1d_wn+0.34)*1e-6}  $ 0.8 um gives the 300 ps fall
+Xph1dn PH1D ph1dp VSS VSS sg13_lv_nmos w={ph1d_wn*1e-6} l=0.13u ng=1 as={ph1d_wn*0.34e-12} ad={ph1d_wn*0.34e-12} ps={2*(ph1d_wn+0.34)*1e-6} pd={2*(ph1d_wn+0.34)*1e-6}  $ sets the PH1D fall, 200 ps at 0.8 um
 Xph1cp PH1C ph1cp VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ rise into 0.1 pF
 Xph1cn PH1C ph1cp VSS VSS sg13_lv_nmos w={ph1d_wn*1e-6} l=0.13u ng=1 as={ph1d_wn*0.34e-12} ad={ph1d_wn*0.34e-12} ps={2*(ph1d_wn+0.34)*1e-6} pd={2*(ph1d_wn+0.34)*1e-6}  $ same fall as PH1D
 

@@ -2,7 +2,7 @@ package require Tcl 8.6
 package require math::linearalgebra
 
 namespace eval measure {
-    namespace export read_columns sine_fit sfdr_dbc settle_time droop_slope worst
+    namespace export read_columns sine_fit bin_powers sfdr_dbc sndr_db settle_time droop_slope worst
 }
 
 # READING
@@ -68,45 +68,79 @@ proc measure::sine_fit {samples cycles_per_sample} {
     return [list [expr {hypot($a, $b)}] [expr {atan2(-$b, $a)}] $offset]
 }
 
-# SPURIOUS-FREE DYNAMIC RANGE
-# Coherent record, no window. Bin 0 is left out because the residual offset
-# after calibration stands there. Returns the fundamental over the largest
-# other bin up to Nyquist, in dB.
-proc measure::sfdr_dbc {samples signal_bin} {
+# SPECTRUM
+# Power of bins 0 to N/2 of a coherent record, no window, as |X(k)|^2. The
+# length must be a power of two of 8 or more.
+proc measure::bin_powers {samples} {
     set count [llength $samples]
     if {$count < 8 || ($count & ($count - 1)) != 0} {
         error "measure: a coherent record needs a power-of-two length of 8 or more, got $count"
     }
-    set half [expr {$count / 2}]
-    if {$signal_bin < 1 || $signal_bin >= $half} {
-        error "measure: signal bin $signal_bin lies outside 1 to [expr {$half - 1}]"
-    }
     set pi2 [expr {2.0 * acos(-1)}]
-    set signal 0.0
-    set spur 0.0
-    for {set k 1} {$k <= $half} {incr k} {
+    set powers {}
+    for {set k 0} {$k <= $count / 2} {incr k} {
         set real 0.0
         set imaginary 0.0
         for {set n 0} {$n < $count} {incr n} {
-            set angle [expr {$pi2 * $k * $n / $count}]
+            set angle [expr {$pi2 * (($k * $n) % $count) / $count}]
             set value [lindex $samples $n]
             set real [expr {$real + $value * cos($angle)}]
             set imaginary [expr {$imaginary - $value * sin($angle)}]
         }
-        set power [expr {$real * $real + $imaginary * $imaginary}]
-        if {$k == $signal_bin} {
-            set signal $power
-        } elseif {$power > $spur} {
-            set spur $power
-        }
+        lappend powers [expr {$real * $real + $imaginary * $imaginary}]
     }
-    if {$signal <= 1e-20 * ($signal + $spur) || $signal <= 0.0} {
+    return $powers
+}
+
+proc measure::signal_power {powers signal_bin} {
+    set half [expr {[llength $powers] - 1}]
+    if {$signal_bin < 1 || $signal_bin >= $half} {
+        error "measure: signal bin $signal_bin lies outside 1 to [expr {$half - 1}]"
+    }
+    set signal [lindex $powers $signal_bin]
+    if {$signal <= 0.0 || $signal <= 1e-20 * [tcl::mathop::+ {*}$powers]} {
         error "measure: no signal in bin $signal_bin"
+    }
+    return $signal
+}
+
+# SPURIOUS-FREE DYNAMIC RANGE
+# Bin 0 is left out because the residual offset after calibration stands
+# there. Returns the fundamental's power over the largest other bin's up to
+# Nyquist, in dB. The Nyquist bin holds one side of the spectrum, the others
+# two, so its |X|^2 counts half.
+proc measure::sfdr_dbc {samples signal_bin} {
+    set powers [bin_powers $samples]
+    set signal [signal_power $powers $signal_bin]
+    set half [expr {[llength $powers] - 1}]
+    set spur 0.0
+    for {set k 1} {$k <= $half} {incr k} {
+        if {$k != $signal_bin} {
+            set spur [expr {max($spur, [lindex $powers $k] * ($k == $half ? 0.5 : 1.0))}]
+        }
     }
     if {$spur <= 0.0} {
         set spur [expr {$signal * 1e-30}]
     }
     return [expr {10.0 * log10($signal / $spur)}]
+}
+
+# SIGNAL TO NOISE AND DISTORTION
+# The fundamental over every other bin from 1 to Nyquist, in dB. The
+# Nyquist bin holds one side of the spectrum, the others two.
+proc measure::sndr_db {samples signal_bin} {
+    set powers [bin_powers $samples]
+    set signal [signal_power $powers $signal_bin]
+    set rest 0.0
+    set half [expr {[llength $powers] - 1}]
+    for {set k 1} {$k <= $half} {incr k} {
+        if {$k == $signal_bin} continue
+        set rest [expr {$rest + [lindex $powers $k] * ($k == $half ? 0.5 : 1.0)}]
+    }
+    if {$rest <= 0.0} {
+        set rest [expr {$signal * 1e-30}]
+    }
+    return [expr {10.0 * log10($signal / $rest)}]
 }
 
 # SETTLING

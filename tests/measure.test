@@ -49,6 +49,23 @@ test fit-too-short {three samples cannot carry a fit} -body {
 } -returnCodes error -match glob -result {*at least 4 samples*}
 
 # SFDR
+test sndr-one-spur {a spur 40 dB down, with an offset in bin 0, reads 40 dB} -body {
+    format %.6f [measure::sndr_db [add_tone [tone 64 29 0.4 0.3 0.004] 5 0.004] 29]
+} -result 40.000000
+
+test sndr-spurs-add {spurs of 3 and 4 mV add in power, to 5 mV} -body {
+    set samples [add_tone [add_tone [tone 64 29 0.4 0.0 0.0] 5 0.004] 11 0.003]
+    format %.4f [measure::sndr_db $samples 29]
+} -result 38.0618
+
+test sndr-nyquist {a tone at Nyquist counts its one side} -body {
+    format %.4f [measure::sndr_db [add_tone [tone 64 29 0.4 0.0 0.0] 32 0.004] 29]
+} -result [format %.4f [expr {10 * log10(0.4 ** 2 / 2 / 0.004 ** 2)}]]
+
+test sndr-length {a record that is not a power of two fails} -body {
+    measure::sndr_db [lrange [tone 64 29 0.4 0.0 0.0] 0 59] 29
+} -returnCodes error -match glob -result {*power-of-two*}
+
 test sfdr-known-spur {a third harmonic 65 dB down reads 65 dBc} -body {
     set samples [add_tone [tone 64 29 0.4 0.0 0.0] 23 [expr {0.4 * pow(10, -65 / 20.0)}]]
     format %.6f [measure::sfdr_dbc $samples 29]
@@ -75,10 +92,10 @@ test sfdr-largest-of-two-last {the larger of two spurs sets the figure, larger o
     format %.2f [measure::sfdr_dbc $samples 29]
 } -result 60.00
 
-test sfdr-nyquist-bin {a spur at Nyquist is counted} -body {
+test sfdr-nyquist-bin {a spur at Nyquist counts its power, which is its amplitude squared} -body {
     set samples [add_tone [tone 64 29 0.4 0.0 0.0] 32 0.0004]
-    expr {[measure::sfdr_dbc $samples 29] < 61.0}
-} -result 1
+    format %.4f [measure::sfdr_dbc $samples 29]
+} -result [format %.4f [expr {10 * log10(0.4 ** 2 / 2 / 0.0004 ** 2)}]]
 
 test sfdr-wrong-length {a record of 63 samples fails} -body {
     measure::sfdr_dbc [lrange [tone 64 29 0.4 0.0 0.0] 0 62] 29

@@ -1,0 +1,2 @@
+* PART
+rpart a 0 1k

@@ -21,7 +21,7 @@ CAL is caught by a transmission-gate latch that is transparent while PH2 is high
 | STROBE | out | comparator strobe, calibration only |
 | VDD, VSS | supply | |
 
-The subcircuit parameter ph1d_wn (pull-down width in um, default 0.8) sets the PH1D and PH1C fall time. At tt it gives 0.84 ns at 0.3, 0.31 ns at 0.8 and 0.19 ns at 1.3.
+The subcircuit parameter ph1d_wn (pull-down width in um, default 0.8) sets the PH1D and PH1C fall time. On the block bench's load at tt it gives 0.84 ns at 0.3, 0.31 ns at 0.8 and 0.19 ns at 1.3. In sika_track at tt, where PH1D falls from 90% to 10% of VDD into the input switches, 0.8 gives 0.20 ns and 0.15 gives 0.67 ns (doc/ph1d_sweep.txt).
 
 ## Results
 

@@ -1,0 +1,5 @@
+before
+<!-- corner_table: offsets -->
+old line
+<!-- end -->
+after

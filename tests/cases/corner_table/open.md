@@ -1,0 +1,3 @@
+x
+<!-- corner_table: offsets -->
+old
