@@ -11,7 +11,17 @@
 package require Tcl 8.6
 package require json
 
-namespace eval results_table {}
+namespace eval results_table {
+    # Rows whose figure comes from no transistor run alone
+    variable own_views {
+        agreement       "the model against extracted sika_ota, other cells schematic"
+        logic_bench     "sika_cal RTL and the model in Icarus"
+        logic_reset     "sika_cal RTL in Icarus"
+        flow_violations "sika_cal routed by the stock OpenROAD flow"
+        flow_setup_slack "sika_cal routed by the stock OpenROAD flow"
+        flow_hold_slack "sika_cal routed by the stock OpenROAD flow"
+    }
+}
 
 proc results_table::table {path} {
     if {![file readable $path]} {
@@ -42,7 +52,9 @@ proc results_table::table {path} {
         }
         # the pending reason is the project's own, and the README says it elsewhere
         regsub {\s*\[open: .*\]$} [dict get $item text] "" text
-        lappend lines "| [dict get $item name] | [string map {| /} $text] | $view | $met |"
+        set name [dict get $item name]
+        set shown [expr {[dict exists $results_table::own_views $name] ? [dict get $results_table::own_views $name] : $view}]
+        lappend lines "| $name | [string map {| /} $text] | $shown | $met |"
     }
     return [join $lines \n]
 }

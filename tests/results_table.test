@@ -15,6 +15,10 @@ test table-rows {each item gives one line, met or not, with the pending reason l
     {| loop | 1 of 4 runs gave no value / see the log | extracted sika_ota, other cells schematic | no figure |}
 } \n]
 
+test table-own-views {the model, logic and flow rows name their own view, the others the run's} -body {
+    lrange [split [results_table::table [file join $cases report_own_views.json]] \n] 2 end
+} -result {{| flow_setup_slack | 18.93 ns (at least 0) at tt | sika_cal routed by the stock OpenROAD flow | yes |} {| agreement | 0.25 mV (at most 2) at ss_hot | the model against extracted sika_ota, other cells schematic | yes |} {| sfdr | 77.7 dBc (at least 60) at ss_hot | extracted sika_ota, other cells schematic | yes |}}
+
 test view-schematic {a run with no drawn cell among its inputs is the schematic} -body {
     results_table::view {spice/sika_ota.spice benches/sine.sp build/rtl/sika_cal}
 } -result schematic

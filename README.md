@@ -4,6 +4,8 @@ sika-track is the input stage of a 20 MS/s, 10-bit ADC on IHP SG13G2: a fully di
 
 PH1 opens the switches that hold the capacitors' top plates at the OTA's input common mode, and only then does PH1D open the bootstrapped input switches. The charge that the PH1 switches leave behind is therefore the same for every sample. At reset a binary search trims that charge error and the OTA's own offset away through a 6-bit current DAC, with a preamplified StrongARM comparator judging each held offset, and READY rises nine clock cycles after the release of reset.
 
+A real-number SystemVerilog model of the whole stage (model/sika_track.sv) stands in for it in the link chip's simulations. Its parameters are fitted at each corner from block runs on the same netlists, and CI holds it to the transistors. The datasheet is doc/datasheet.md.
+
 ```
  INP ─50Ω─[bootswitch PH1D]─┬─BOTP─||Cs─TOPP──►INN┐            ┌─OUTP──► 1 pF
                              └─[bootswitch PH2]◄──────┼──OUTP    │
@@ -77,9 +79,30 @@ Over the 40 mismatch seeds the offset before calibration spans -7.5 to +3.7 mV a
 
 rst_n of sika_cal must stay low, with CLK running, for at least 2 us after VDD and IBIAS are up, so that the OTA and its CMFB have started before the search. The search skips the decisions of the first two edges after the release, reads CMP at edges 3 to 8, drops cal at edge 8 and raises READY at edge 9. The first sample taken after READY is a normal one, and records start with the sample after it.
 
+## The model
+
+model/sika_track.sv has the pins of spice/sika_track.spice, real for the analog ones, so it drops in for the cell. It reads as the circuit's equations:
+
+- In track the bottom plates follow INP-INN through RSOURCE + RON onto CS, solved exactly for an input that ramps linearly between updates. While the clock generator's copy of CAL is high they stay at VCM.
+- The sample is taken T_PH1 + T_FIT after CLK rises.
+- In hold OUTP-OUTN settles, at the loop's crossover GBW x BETA, to the vout that solves vout + e(vout)/BETA = sample, with the OTA's input error e(vout) = vout/GAIN + K3 vout^3 + K5 vout^5. OFFSET is added, TRIM_STEP is taken off for each code above 32, and half a step is added while CAL is high.
+- The comparator decides at CLK's fall while CAL is high. NOISE adds a Gaussian draw to each held sample.
+
+| parameter | meaning | taken from, at each corner |
+|---|---|---|
+| GAIN, K3, K5 | OTA's input error in hold, fitted over outputs up to 0.45 V apart | the loop bench's DC sweep of the extracted OTA |
+| GBW, BETA | gain-bandwidth and feedback factor in hold | the loop bench's crossover, the noise bench's beta |
+| RON | input switch at VCM | the Ron part of the switch's block bench |
+| TRIM_STEP | output-referred trim step | a trim sweep over codes 0, 8 ... 56, 63 in the static hold fixture (benches/model/trim.sp), scaled from the fixture's feedback factor of 1/2 to beta |
+| OFFSET | held output at code 32, normal mode, zero input | the transistor record's hold at edge 2 (code 32, in calibration), less the half step that CAL adds |
+| T_PH1, T_FIT | sampling instant | PH1's fall in the transistor record, and the rest fitted from the phase of its held samples, with the track network's lag added back |
+| NOISE | held-sample noise | the noise bench's estimate at the corner |
+
+The model bench (tcl/model.tcl, a command bench of signoff/sika_track.toml) runs these block decks on the corner's netlists, runs the sine bench's deck with its record cut from 64 held samples to 16 (edges 10 to 25 after the release of reset, for CI's time), runs the model with sika_cal in Icarus on the same input and timing, and prints error_mv, the largest difference of the 16 held samples, with every parameter beside it. OFFSET comes from the same transistor run that the model is compared with, not from a block run of its own, and the comparison covers the held value only: the model's settling is an exponential at the loop's crossover, with no slewing. `make model-spectrum` runs the model over 1024 coherent samples at each corner with the parameters of a sign-off run and writes SFDR and SNDR to doc/model_spectrum.txt.
+
 ## Building and testing
 
-The project needs these tools on the machine: ngspice 45 with the OSDI models of the kit, Icarus Verilog 13 with ngspice's ivlng library for d_cosim, Magic 8.3 for the drawn OTA, the IHP SG13G2 kit under PDK_ROOT, Tcl 8.6 with tcllib and tcltest, and the sign-off command `signoff`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every check that failed stands in signoff/pending.
+The project needs these tools on the machine: ngspice 45 with the OSDI models of the kit, Icarus Verilog 13 with ngspice's ivlng library for d_cosim, Magic 8.3 for the drawn OTA, Yosys 0.69 and OpenROAD with the kit's stock OpenROAD flow under FLOW_HOME (platform ihp-sg13g2) for the logic, the IHP SG13G2 kit under PDK_ROOT, Tcl 8.6 with tcllib and tcltest, and the sign-off command `signoff`. The plots need Debian's gnuplot-nox, which the targets that draw them install. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every check that failed stands in signoff/pending.
 
 | command | what it does |
 |---|---|
@@ -91,6 +114,14 @@ The project needs these tools on the machine: ngspice 45 with the OSDI models of
 | `make comparator` | the comparator's block bench at ss_cold, printing its integration time |
 | `make block CELL=sika_ota CORNER=ss_hot` | a block bench, or a full-circuit bench such as calibrate, at one corner or crossing, on the schematics |
 | `make crossings` | every block bench and calibrate at the four crossings of doc/crossings.md |
+| `make logic` | the logic's self-checking bench around the model and its reset test, in Icarus (tcl/logic.tcl) |
+| `make flow` | sika_cal through the kit's stock OpenROAD flow at 20 MHz, then its slack at the slow and fast corners with a 5% derate (tcl/flow.tcl) |
+| `make model-spectrum RUN=build/signoff/sika_track` | the model over 1024 coherent samples at each corner, with the parameters that the run's model bench fitted, into doc/model_spectrum.txt |
+| `make ph1d-sweep` | the transistor sine at tt with PH1D's fall from 200 to 800 ps, into doc/ph1d_sweep.txt and doc/ph1d_sweep.png |
+| `make supply-split` | the calibrate bench at tt with each block on a supply of its own, into doc/supply_by_block.txt |
+| `make area` | the drawn OTA's area and the other blocks' estimated from their devices, into doc/area.txt |
+| `make plots RUN=build/signoff/sika_track` | the datasheet's PNGs from the data of a sign-off run (tcl/plot_data.tcl, doc/plots/*.gp) |
+| `make datasheet RUN=build/signoff/sika_track` | the datasheet's tables of figures from a sign-off run (tcl/corner_table.tcl) |
 
 .ci/run installs the Debian packages it uses, runs `make test` with an empty HOME, prints signoff/pending and fails on SIGNOFF FAIL or ERROR.
 
@@ -111,7 +142,7 @@ These are made by `signoff` alone, and the project writes no second script for t
 - DRC of the drawn OTA runs the kit's main KLayout deck and its maximal deck. The deck's front-end rules include LU.b (every part of an N+ area outside a well within 20 um of a substrate tie), and its back-end rules hold the wide-line spacing rules of Metal1 to Metal5 and TopMetal2, so neither is measured again here.
 - LVS of the drawn OTA (Magic's extraction against spice/sika_ota.spice, matched by netgen), the extraction and the check that the merged netlist matches the schematic.
 - The comparison of signoff/*.limits.toml with the locked copies, and of the generated noise lists in benches/noise/ with a fresh build.
-- The planted faults: a patch applied to a copy of the project, whose row or check must then fail.
+- The planted faults: a patch applied to a copy of the project, whose row or check must then fail. There are four: the NMOS booster's inputs swapped in the OTA (noise row), the substrate ties left out of the OTA's drawing (DRC), the comparator's inputs swapped at the top level (agreement row, which the model's own comparator does not follow), and sika_cal keeping the trial bit on the opposite decision (logic bench).
 
 ## Files
 
@@ -119,12 +150,14 @@ These are made by `signoff` alone, and the project writes no second script for t
 |---|---|
 | spice/ | one SPICE subcircuit a cell, and sika_track.spice, the top level |
 | layout/ | the Magic script that draws sika_ota, and the picture's script |
-| rtl/ | sika_cal.sv and the d_cosim wrapper with its bridges and output buffers |
-| benches/ | the full-circuit ngspice decks, and block benches in benches/block/ |
-| tcl/ | the measurements (coherent SFDR and sine fit, settling, droop, device stress, pulse and edge counts), the benches' post script, the block and crossing runners, and the finger merge |
+| rtl/ | sika_cal.sv, the d_cosim wrapper with its bridges and output buffers, and the logic's bench and reset test |
+| model/ | the real-number model and its sine bench |
+| flow/ | the stock OpenROAD flow's configuration, SDC and hooks for sika_cal |
+| benches/ | the full-circuit ngspice decks, block benches in benches/block/, and the model's trim sweep in benches/model/ |
+| tcl/ | the measurements (coherent SFDR and SNDR, sine fit, settling, droop, device stress, pulse and edge counts), the benches' post script, the model, logic and flow benches, the block and crossing runners, the finger merge, and the datasheet's generators |
 | tests/ | tcltest cases, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the two configurations, the project's copies of the locked limits, and the pending list |
-| doc/ | the design review, the crossings, block notes, the layout picture and the notes on design failures |
+| doc/ | the datasheet with its plots and results files, the design review, the crossings, block notes and the notes on design failures |
 
 ## Run time
 
