@@ -16,6 +16,7 @@ set datafile missing "-"
 set offsets graph 0.08, graph 0.08, 0, 0
 set yrange [70:110]
 
-# width of the pull-down beside each point
-plot results using 2:4 with linespoints pointtype 7 linewidth 1.5, \
-     results using 2:4:(sprintf("%s um", strcol(1))) with labels offset 0,1
+# columns: width_um length_um ph1d_fall_ps ph1c_fall_ps sfdr_dbc gain status;
+# the pull-down's width/length beside each point
+plot results using 3:5 with linespoints pointtype 7 linewidth 1.5, \
+     results using 3:5:(sprintf("%s/%s um", strcol(1), strcol(2))) with labels rotate by 60 left offset 0.3,0.8 font ",7"
