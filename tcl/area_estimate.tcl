@@ -2,6 +2,7 @@
 
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] provenance.tcl]
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 namespace eval area {
     # Outline of one device as the kit's generators draw it, in um. The MOS
@@ -64,12 +65,7 @@ proc area::value {text scope} {
 proc area::read_netlists {paths} {
     set cells [dict create {} [dict create ports {} params {} elements {}]]
     foreach path $paths {
-        if {![file readable $path]} {
-            error "area: cannot read $path"
-        }
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
+        set text [files::read_text $path]
         regsub -all {\n\+} $text " " text
 
         set current {}
@@ -253,12 +249,7 @@ proc area::blocks {cells name} {
 # LOGIC
 # Cell area from a Yosys statistics report, as {cells flip-flops area}
 proc area::logic_area {path} {
-    if {![file readable $path]} {
-        error "area: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [files::read_text $path]
     if {![regexp {Chip area for module '[^']*':\s+(\S+)} $text -> total]
             || ![string is double -strict $total] || $total <= 0} {
         error "area: $path gives no chip area"
@@ -284,12 +275,7 @@ proc area::logic_area {path} {
 # metrics that the stock flow writes at its final report
 proc area::flow_area {path} {
     package require json
-    if {![file readable $path]} {
-        error "area: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [files::read_text $path]
     if {[catch {json::json2dict $text} metrics]} {
         error "area: cannot read $path as JSON"
     }
@@ -388,20 +374,10 @@ proc area::report {root logic_report} {
         analog_factor $analog_factor digital_factor $digital_factor logic $logic_report]
 }
 
-proc area::find_file {folder name levels} {
-    set found [glob -nocomplain -directory $folder -type f $name]
-    if {$levels > 0} {
-        foreach inner [glob -nocomplain -directory $folder -type d *] {
-            lappend found {*}[find_file $inner $name [expr {$levels - 1}]]
-        }
-    }
-    return [lsort $found]
-}
-
 # The cell area of sika_cal: the stock flow's final report when one exists
 # under build/flow, else a Yosys run on the kit's typical Liberty
 proc area::logic_source {root out} {
-    set found [find_file [file join $root build flow] 6_report.json 6]
+    set found [files::find [file join $root build flow] 6_report.json 6]
     if {[llength $found] > 1} {
         error "area: more than one flow report: $found"
     }

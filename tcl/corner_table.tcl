@@ -3,6 +3,7 @@
 # Rewrites the blocks of FILE that lie between "<!-- corner_table: NAME -->"
 # and "<!-- end -->" with the tables NAME, from the run folder RUN of
 # signoff/sika_track.toml.
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 namespace eval corner_table {
     variable corners {tt ss_cold ss_hot ff_cold}
@@ -46,9 +47,7 @@ proc corner_table::value {folder name} {
     foreach log {run.log post.log command.log} {
         set path [file join $folder $log]
         if {![file readable $path]} continue
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
+        set text [files::read_text $path]
         foreach {-> value} [regexp -all -inline -line "^$name\\s+=\\s+(\\S+)" $text] {
             if {![string is double -strict $value] || $value != $value} {
                 error "corner_table: $path prints $name = $value"
@@ -124,9 +123,7 @@ proc corner_table::offsets {run} {
 
 # FILE with each generated block written anew
 proc corner_table::rewrite {run path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [files::read_text $path]
     set result {}
     set inside ""
     set blocks 0

@@ -1,21 +1,12 @@
 #!/usr/bin/env tclsh
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] flow_reports.tcl]
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 namespace eval flow {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable build [file join $root build flow]
     variable cores 2
-}
-
-proc flow::read_text {path} {
-    if {![file readable $path]} {
-        error "flow: missing $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # STOCK FLOW
@@ -61,7 +52,7 @@ proc flow::run_timing {results} {
     }]} {
         error "flow: the final timing run failed, log in $log"
     }
-    return [read_text $log]
+    return [files::read_text $log]
 }
 
 proc flow::main {} {
@@ -71,8 +62,8 @@ proc flow::main {} {
 
     set design [file join ihp-sg13g2 sika_cal base]
     set results [file join $build results $design]
-    set log [read_text [file join $build logs $design 5_2_route.log]]
-    set drc [read_text [file join $build reports $design 5_route_drc.rpt]]
+    set log [files::read_text [file join $build logs $design 5_2_route.log]]
+    set drc [files::read_text [file join $build reports $design 5_route_drc.rpt]]
     lassign [flow_reports::route_violations $log $drc] routing antenna
     puts "flow: $routing routing and $antenna antenna violations after detailed routing"
 

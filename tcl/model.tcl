@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -32,13 +33,7 @@ proc model::deck {path header netlist {edits {}}} {
 
 proc model::read_deck {path} {
     variable root
-    if {![file readable $path]} {
-        error "model: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return [string map [list {$ROOT} $root] $text]
+    return [string map [list {$ROOT} $root] [files::read_text $path]]
 }
 
 proc model::included {text {depth 0}} {
@@ -92,9 +87,7 @@ proc model::start {folder name text} {
 proc model::finish {started} {
     lassign $started run name log
     set status [catch {close $run} message]
-    set channel [open $log r]
-    set output [read $channel]
-    close $channel
+    set output [files::read_text $log]
     if {$status} {
         error "model: ngspice stopped on $name ($message); see $log"
     }

@@ -13,18 +13,13 @@ namespace eval spectrum {
 # Name value lines of a model bench's parameters
 proc spectrum::parameters {path} {
     set rows {}
-    if {![file readable $path]} {
-        error "spectrum: cannot read $path"
-    }
-    set channel [open $path r]
-    foreach line [split [read $channel] \n] {
+    foreach line [split [files::read_text $path] \n] {
         if {[string trim $line] eq ""} continue
         if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
             error "spectrum: $path has '$line' where a name and a number stand"
         }
         dict set rows {*}$line
     }
-    close $channel
     foreach name {VDD RON T_PH1 T_FIT GAIN K3 K5 GBW BETA OFFSET TRIM_STEP NOISE} {
         if {![dict exists $rows $name]} {
             error "spectrum: $path lacks $name"

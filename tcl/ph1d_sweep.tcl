@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] block.tcl]
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 namespace eval ph1d_sweep {
     variable root $block::root
@@ -135,16 +136,6 @@ proc ph1d_sweep::edit_cells {text length} {
     return [join $lines \n]
 }
 
-proc ph1d_sweep::read_file {path} {
-    if {![file readable $path]} {
-        error "ph1d_sweep: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc ph1d_sweep::write_file {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -155,9 +146,9 @@ proc ph1d_sweep::write_file {path text} {
 proc ph1d_sweep::prepare {deck folder width length} {
     file mkdir $folder
     set source [file dirname $deck]
-    set text [edit_deck [read_file $deck] $width]
+    set text [edit_deck [files::read_text $deck] $width]
     write_file [file join $folder run.sp] $text
-    write_file [file join $folder cells.spice] [edit_cells [read_file [file join $source cells.spice]] $length]
+    write_file [file join $folder cells.spice] [edit_cells [files::read_text [file join $source cells.spice]] $length]
     foreach {-> name} [regexp -all -inline {sim_args\s*=\s*\[\s*"\./([^"]+)"} $text] {
         set link [file join $source $name]
         if {[file type $link] eq "link"} {
@@ -186,7 +177,7 @@ proc ph1d_sweep::parse_post {text} {
 proc ph1d_sweep::measure_point {folder} {
     variable root
     variable record_start
-    set log [read_file [file join $folder run.log]]
+    set log [files::read_text [file join $folder run.log]]
     block::check_log $log 27
     block::check_circuit_log $log {}
 
@@ -341,7 +332,7 @@ proc ph1d_sweep::find_spiceinit {base} {
 
 # Which view of the OTA the deck's cells hold
 proc ph1d_sweep::view {cells} {
-    if {[regexp -line {^\*\s*sika_ota, extracted} [read_file $cells]]} {
+    if {[regexp -line {^\*\s*sika_ota, extracted} [files::read_text $cells]]} {
         return "sika_ota extracted, other cells schematic"
     }
     return "every cell schematic"
@@ -404,7 +395,7 @@ proc ph1d_sweep::run {folder results command} {
         if {$status(signoff) ne "done"} {
             error "signoff $status(signoff), see [file join $folder signoff.log]"
         }
-        set figures [parse_post [read_file [file join [file dirname $deck_state] post.log]]]
+        set figures [parse_post [files::read_text [file join [file dirname $deck_state] post.log]]]
         append reference [format " gain %.5f, sfdr_dbc %.2f" [dict get $figures gain] [dict get $figures sfdr_dbc]]
     } message]
     if {$signoff_failed} {

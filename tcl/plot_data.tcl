@@ -3,6 +3,7 @@ package require Tcl 8.6
 package require json
 package require sha256
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 namespace eval plot_data {
     variable records 64
@@ -13,16 +14,6 @@ namespace eval plot_data {
     variable shown 25e-9        ;# start of the hold that is drawn
     variable spacing 0.05e-9    ;# least time between drawn points
     variable corners {tt ss_cold ss_hot ff_cold}
-}
-
-proc plot_data::read_file {path} {
-    if {![file readable $path]} {
-        error "plot_data: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # SPECTRUM
@@ -118,7 +109,7 @@ proc plot_data::settling {folder} {
 # OFFSET
 # The offset before and after calibration that one calibrate run printed
 proc plot_data::offsets {path} {
-    set text [read_file $path]
+    set text [files::read_text $path]
     set result {}
     foreach name {offset_before_mv offset_mv} {
         set found [regexp -all -inline -line "^$name = (\\S+)\\s*\$" $text]
@@ -176,7 +167,7 @@ proc plot_data::step_corners {run} {
 # REPORT
 proc plot_data::read_report {run} {
     set path [file join $run report.json]
-    if {[catch {json::json2dict [read_file $path]} report]} {
+    if {[catch {json::json2dict [files::read_text $path]} report]} {
         error "plot_data: $path: $report"
     }
     if {![dict exists $report inputs] || [dict size [dict get $report inputs]] == 0} {
@@ -214,7 +205,7 @@ proc plot_data::commit {run report} {
     }
     set root [file dirname [file dirname $signoff]]
     set log [file join $root build ci.log]
-    if {[file readable $log] && [regexp {commit ([0-9a-f]{7,40})} [read_file $log] -> commit]} {
+    if {[file readable $log] && [regexp {commit ([0-9a-f]{7,40})} [files::read_text $log] -> commit]} {
         return [list "commit $commit" "commit $commit, as build/ci.log names it"]
     }
     if {[catch {

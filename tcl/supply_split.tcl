@@ -2,6 +2,7 @@
 
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] provenance.tcl]
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 namespace eval supply_split {
     # Budget lines at tt, in mA (sika-track architecture, Budgets)
@@ -280,32 +281,12 @@ proc supply_split::compare {parts_ua total_ua base split} {
 }
 
 # RUNS
-proc supply_split::find_files {folder name levels} {
-    set found [glob -nocomplain -directory $folder -type f $name]
-    if {$levels > 0} {
-        foreach inner [glob -nocomplain -directory $folder -type d *] {
-            lappend found {*}[find_files $inner $name [expr {$levels - 1}]]
-        }
-    }
-    return [lsort $found]
-}
-
 proc supply_split::one {folder name} {
-    set found [find_files $folder $name 6]
+    set found [files::find $folder $name 6]
     if {[llength $found] != 1} {
         error "supply_split: [llength $found] files named $name under $folder"
     }
     return [lindex $found 0]
-}
-
-proc supply_split::read_file {path} {
-    if {![file readable $path]} {
-        error "supply_split: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 
@@ -391,7 +372,7 @@ proc supply_split::run {out} {
     set base_seconds [expr {([clock milliseconds] - $started) / 1000}]
     set deck [one $base run.sp]
     set init [one $base .spiceinit]
-    set base_figures [figures [read_file [file join [file dirname $deck] run.log]] {offset_mv code idd_ma}]
+    set base_figures [figures [files::read_text [file join [file dirname $deck] run.log]] {offset_mv code idd_ma}]
 
     # SPLIT RUN
     foreach file [glob -directory [file dirname $deck] -type f *] {
@@ -399,13 +380,14 @@ proc supply_split::run {out} {
             file copy -force $file $split
         }
     }
+    set deck_lines [split [files::read_text $deck] \n]
     set included {}
-    foreach line [split [read_file $deck] \n] {
+    foreach line $deck_lines {
         if {[regexp -nocase {^\.include\s+([^/\s]\S*)\s*$} $line -> name]} {
-            lappend included {*}[split [read_file [file join [file dirname $deck] $name]] \n]
+            lappend included {*}[split [files::read_text [file join [file dirname $deck] $name]] \n]
         }
     }
-    lassign [rewrite [split [read_file $deck] \n] $dut $included] lines parts
+    lassign [rewrite $deck_lines $dut $included] lines parts
     set channel [open [file join $split run.sp] w]
     puts $channel [join $lines \n]
     close $channel
@@ -417,7 +399,7 @@ proc supply_split::run {out} {
         error "supply_split: ngspice failed on the split deck: $output (see $log)"
     }
     set split_seconds [expr {([clock milliseconds] - $started) / 1000}]
-    set text [read_file $log]
+    set text [files::read_text $log]
     set names {}
     foreach part $parts {
         lappend names isplit_[lindex $part 0]

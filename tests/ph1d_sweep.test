@@ -118,7 +118,7 @@ test phases-missing {a missing phases file fails} -body {
 
 # DECK COPY
 test deck-edit {the width goes on the instance, PH1D and PH1C are saved and written} -body {
-    ph1d_sweep::edit_deck [ph1d_sweep::read_file [file join $cases deck.sp]] 0.32
+    ph1d_sweep::edit_deck [files::read_text [file join $cases deck.sp]] 0.32
 } -result [join {
     {* run at tt, 1.2 V, 27 C}
     {.include cells.spice}
@@ -139,46 +139,46 @@ test deck-edit {the width goes on the instance, PH1D and PH1C are saved and writ
 } \n]
 
 test deck-no-instance {a deck without the clock generator fails} -body {
-    ph1d_sweep::edit_deck [ph1d_sweep::read_file [file join $cases deck_none.sp]] 0.8
+    ph1d_sweep::edit_deck [files::read_text [file join $cases deck_none.sp]] 0.8
 } -returnCodes error -match glob -result {*0 lines for the instance*}
 
 test deck-two-instances {a deck with two clock generators fails} -body {
-    ph1d_sweep::edit_deck [ph1d_sweep::read_file [file join $cases deck_twice.sp]] 0.8
+    ph1d_sweep::edit_deck [files::read_text [file join $cases deck_twice.sp]] 0.8
 } -returnCodes error -match glob -result {*2 lines for the instance*}
 
 test deck-continued {an instance that goes on over a second line fails} -body {
-    ph1d_sweep::edit_deck [ph1d_sweep::read_file [file join $cases deck_continued.sp]] 0.8
+    ph1d_sweep::edit_deck [files::read_text [file join $cases deck_continued.sp]] 0.8
 } -returnCodes error -match glob -result {*past one line*}
 
 test deck-set-twice {an instance that already sets the width fails} -body {
-    set text [ph1d_sweep::edit_deck [ph1d_sweep::read_file [file join $cases deck.sp]] 0.8]
+    set text [ph1d_sweep::edit_deck [files::read_text [file join $cases deck.sp]] 0.8]
     ph1d_sweep::edit_deck $text 0.4
 } -returnCodes error -match glob -result {*already sets ph1d_wn*}
 
 test deck-bad-width {a width that is no positive number fails} -body {
-    ph1d_sweep::edit_deck [ph1d_sweep::read_file [file join $cases deck.sp]] -0.4
+    ph1d_sweep::edit_deck [files::read_text [file join $cases deck.sp]] -0.4
 } -returnCodes error -match glob -result {*positive number*}
 
 test cells-length {both pull-downs of the clock generator take the length, nothing else does} -body {
-    set lines [split [ph1d_sweep::edit_cells [ph1d_sweep::read_file [file join $cases cells.spice]] 0.2] \n]
+    set lines [split [ph1d_sweep::edit_cells [files::read_text [file join $cases cells.spice]] 0.2] \n]
     list [lindex $lines 2] [lindex $lines 3] [lindex $lines 4] [lindex $lines 7]
 } -result {{Xph1dp PH1D ph1dp VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1} {Xph1dn PH1D ph1dp VSS VSS sg13_lv_nmos w={ph1d_wn*1e-6} l=0.2u ng=1} {Xph1cn PH1C ph1cp VSS VSS sg13_lv_nmos w={ph1d_wn*1e-6} l=0.2u ng=1} {Xph1dn A B 0 0 sg13_lv_nmos w=1u l=0.13u}}
 
 test cells-one-driver {cells with only the PH1D pull-down fail} -body {
-    ph1d_sweep::edit_cells [ph1d_sweep::read_file [file join $cases cells_one.spice]] 0.2
+    ph1d_sweep::edit_cells [files::read_text [file join $cases cells_one.spice]] 0.2
 } -returnCodes error -match glob -result {*1 PH1D and PH1C pull-downs, not two*}
 
 test cells-bad-length {a length that is no positive number fails} -body {
-    ph1d_sweep::edit_cells [ph1d_sweep::read_file [file join $cases cells.spice]] 0
+    ph1d_sweep::edit_cells [files::read_text [file join $cases cells.spice]] 0
 } -returnCodes error -match glob -result {*positive number*}
 
 # POST AND RESULTS
 test post-figures {gain and SFDR are read from post.tcl's output} -body {
-    ph1d_sweep::parse_post [ph1d_sweep::read_file [file join $cases post_good.txt]]
+    ph1d_sweep::parse_post [files::read_text [file join $cases post_good.txt]]
 } -result {gain 0.99920 sfdr_dbc 95.01}
 
 test post-missing {an SFDR that is no number fails} -body {
-    ph1d_sweep::parse_post [ph1d_sweep::read_file [file join $cases post_no_sfdr.txt]]
+    ph1d_sweep::parse_post [files::read_text [file join $cases post_no_sfdr.txt]]
 } -returnCodes error -match glob -result {*no sfdr_dbc*}
 
 test results-failed-kept {a failed point stays in its place with its reason} -body {
