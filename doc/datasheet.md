@@ -44,7 +44,7 @@ sika_cal (rtl/sika_cal.sv) has the pins clk, rst_n, cmp, trim[5:0], cal and read
 
 ## Characteristics
 
-The figures come from the sign-off run named in the README as the CI run of commit 309e170 (2026-12-24, build/signoff/sika_track of a clean clone), at the four corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives), ss_hot (ss, 1.08 V, 105 C, wcs) and ff_cold (ff, 1.32 V, -40 C, bcs). Rows at 105 C were run at tt, ss_hot and ff_cold. Every full-circuit figure simulates the OTA extracted from its drawn layout, with the other blocks as schematics and the logic running through d_cosim, and without mismatch. The model bench's figures are block runs on the same netlists at the same corner. min and max name their corner, and typ is tt. The noise is an estimate from .noise in hold plus the sampled kT/C, because ngspice has no periodic noise analysis.
+The figures come from the sign-off run named in the README as the CI run of commit 309e170 (2026-12-24, build/signoff/sika_track of a clean clone), which the later CI run of commit 3da011c repeated with every row's figure the same, at the four corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives), ss_hot (ss, 1.08 V, 105 C, wcs) and ff_cold (ff, 1.32 V, -40 C, bcs). Rows at 105 C were run at tt, ss_hot and ff_cold. Every full-circuit figure simulates the OTA extracted from its drawn layout, with the other blocks as schematics and the logic running through d_cosim, and without mismatch. The model bench's figures are block runs on the same netlists at the same corner. min and max name their corner, and typ is tt. The noise is an estimate from .noise in hold plus the sampled kT/C, because ngspice has no periodic noise analysis.
 
 <!-- corner_table: characteristics -->
 | parameter | min | typ | max | unit | bench |
