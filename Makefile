@@ -26,7 +26,7 @@ build_noise_groups:
 	tclsh tcl/noise_groups.tcl build/noise
 
 # MAIN JOB
-sim: rtl
+sim: rtl extract
 	$(SIGNOFF) sim signoff/sika_track.toml sine --corner tt
 
 # TESTS AND SIGN-OFF
@@ -55,22 +55,31 @@ crossings: rtl
 	tclsh tcl/crossings.tcl build/crossings/results.txt 3
 
 # LAYOUT
-# The OTA drawn by Magic from the kit's generators, and its picture
+# The drawn cells, each by Magic from the kit's generators, and their pictures
+DRAWN ?= sika_ota sika_sampler sika_bootswitch
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/sika_ota.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-	    layout/sika_ota.tcl < /dev/null > build/layout/magic.log 2>&1
-	test -s build/layout/sika_ota.gds
+	@for cell in $(DRAWN); do \
+	    rm -f build/layout/$$cell.gds; \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
+	    test -s build/layout/$$cell.gds || { echo "layout: no GDS for $$cell (build/layout/$$cell.log)"; exit 1; }; \
+	done
 
-# Magic's netlist with the fingers of each device merged back into one, which
-# every bench simulates in place of the one-device-a-finger extraction
+# Magic's netlist of each drawn cell with the fingers of each device merged
+# back into one, which every bench simulates in place of the
+# one-device-a-finger extraction
 extract: layout
-	$(SIGNOFF) extract -D merged= --out build/extracted/log signoff/sika_ota.toml
-	tclsh tcl/merge_fingers.tcl build/extracted/sika_ota.spice build/extracted/sika_ota_merged.spice
+	@for cell in $(DRAWN); do \
+	    $(SIGNOFF) extract -D merged= --out build/extracted/log signoff/$$cell.toml || exit $$?; \
+	    tclsh tcl/merge_fingers.tcl build/extracted/$$cell.spice build/extracted/$${cell}_merged.spice || exit $$?; \
+	done
 
 layout_png: layout
-	$${PYTHON_EXE:-python3} layout/png.py build/layout/sika_ota.gds doc/sika_ota_layout.png
+	@for cell in $(DRAWN); do \
+	    $${PYTHON_EXE:-python3} layout/png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit $$?; \
+	done
 
 # LOGIC BENCH AND FLOW
 logic:

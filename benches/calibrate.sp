@@ -6,6 +6,10 @@ sika_track calibrate: reset, offset search, READY and two held samples of a zero
 * where the clock generator's NaN otherwise stops it. It leaks 0.4 pA from
 * a top plate, far below the droop that is measured.
 .options method=gear reltol=1e-4 gshunt=1e-12
+
+* CALIBRATION LOGIC
+xlogic clk rst_n cmp trim0 trim1 trim2 trim3 trim4 trim5 cal ready vdd 0 sika_cal_cosim
+
 * With the drawn OTA the operating point of some mismatch samples at
 * ss_cold fails from zero, and starts from the outputs at VCM.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2}
@@ -24,8 +28,9 @@ vinn insn 0 pwl(0 {vdd/2-0.2} 530n {vdd/2-0.2} 531n {vdd/2})
 .control
 save v(outp) v(outn) v(ready) v(vdd) v(clk) i(vdd)
 + v(xdut.ph1d) v(xdut.ph1c) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-* Time steps are bounded at 0.5 ns, as in the sine bench
-tran 100p 680n 0 0.5n
+* Time steps are bounded at 1 ns, twice the sine bench's bound, which moved
+* the held values by under 0.01 mV
+tran 100p 680n 0 1n
 
 meas tran supply find v(vdd) at=1n
 let half = supply / 2

@@ -1,34 +1,41 @@
-sika_track droop: full-scale input, the hold of edge 10 stretched to 1.2 us
+sika_track droop: full-scale input, the third hold stretched to 1.2 us
 .include $ROOT/spice/sika_track.spice
-.include $ROOT/rtl/sika_cal_cosim.spice
 .include $ROOT/benches/fixture.inc
 * A 1 Tohm shunt on every node lets the operating point converge at -40 C,
 * where the clock generator's NaN otherwise stops it. It leaks 0.4 pA from
 * a top plate, far below the droop that is measured.
 .options method=gear reltol=1e-4 gshunt=1e-12
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+
+* CALIBRATED STATE
+* Normal mode at code 32 from fixed levels, so no logic runs. The droop
+* is a slope, which the code does not move.
+vcal cal 0 0
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vtrim4 trim4 0 0
+vtrim5 trim5 0 {vdd}
+.ic v(xdut.xclockgen.latch)=0 v(xdut.xclockgen.mode)=0
 
 * STIMULUS
+* CLK rises at 25 + 50k ns. The hold that starts at 125 ns, after two
+* settling cycles, lasts until 1325 ns.
 vclock clock 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
-vstretch stretch 0 pwl(0 0 575n 0 575.1n {vdd} 1775n {vdd} 1775.1n 0)
+vstretch stretch 0 pwl(0 0 125n 0 125.1n {vdd} 1325n {vdd} 1325.1n 0)
 bclk clk_src 0 v = max(v(clock), v(stretch))
-vreset rst_n 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 100n 0 100.1n {vdd})
 vinp insp 0 {vdd/2+0.2}
 vinn insn 0 {vdd/2-0.2}
 
 .control
-save v(outp) v(outn) v(ready) v(vdd)
-tran 1n 1.8u
-
-meas tran supply find v(vdd) at=1n
-let half = supply / 2
-meas tran ready_at when v(ready)=$&half rise=1
-let cycles = floor((ready_at - 125n) / 50n) + 1
-echo "ready_cycles = $&cycles"
+save v(outp) v(outn)
+tran 1n 1.33u 0 1n
 
 * HOLD FOR THE POST
 let vd = v(outp) - v(outn)
 set wr_singlescale
 wrdata hold.txt vd
-echo "575.05e-9 1775.05e-9" > window.txt
+echo "125.05e-9 1325.05e-9" > window.txt
 .endc
 .end

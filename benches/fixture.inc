@@ -11,7 +11,6 @@ rclk clk_src clk 50
 
 * DEVICE UNDER TEST
 xdut inp inn outp outn vcm ibias clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp vdd 0 sika_track
-xlogic clk rst_n cmp trim0 trim1 trim2 trim3 trim4 trim5 cal ready vdd 0 sika_cal_cosim
 
 * ADC SAMPLING LOAD
 xloadp outp 0 cap_cmim w=25.77u l=25.77u

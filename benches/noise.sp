@@ -41,6 +41,11 @@ rprobe probe probe_source 1k
 vprobe probe_source 0 dc 0 ac 0
 
 .control
+* TOP-PLATE LEVEL
+op
+let vcmi_level = v(vcmi)
+echo "vcmi = $&vcmi_level"
+
 * HOLD NOISE
 * Every device of the held circuit, integrated at the differential output
 noise v(outp,outn) vreference dec 20 1k 10g

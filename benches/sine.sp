@@ -7,6 +7,9 @@ sika_track sine: 64 coherent held samples of 9.0625 MHz, 0.8 Vpp differential
 * a top plate, far below the droop that is measured.
 .options method=gear reltol=1e-4 gshunt=1e-12
 
+* CALIBRATION LOGIC
+xlogic clk rst_n cmp trim0 trim1 trim2 trim3 trim4 trim5 cal ready vdd 0 sika_cal_cosim
+
 * STIMULUS
 * Edge n after the release of reset rises at 75 + 50n ns. READY rises at
 * edge 9, and the record takes the edges from 10 on, 64 of them here. The

@@ -34,8 +34,9 @@ xloadn outn 0 cap_cmim w=25.77u l=25.77u
 
 .control
 save v(outp) v(outn) v(ready) v(vdd) v(vcm_ideal)
-* Time steps are bounded at 0.5 ns, as in the sine bench
-tran 100p 2.66u 0 0.5n uic
+* Time steps are bounded at 1 ns, twice the sine bench's bound, which moved
+* the held values by under 0.01 mV
+tran 100p 2.66u 0 1n uic
 
 * COMMON MODE 2 US AFTER THE RAMP
 * Read at the end of the hold of that cycle

@@ -1,26 +1,41 @@
 sika_track stress: bootstrapped-switch devices over a full-scale sine and full-scale steps during hold
 .include $ROOT/spice/sika_track.spice
-.include $ROOT/rtl/sika_cal_cosim.spice
 .include $ROOT/benches/fixture.inc
 * A 1 Tohm shunt on every node lets the operating point converge at -40 C,
 * where the clock generator's NaN otherwise stops it. It leaks 0.4 pA from
-* a top plate, far below the droop that is measured.
-.options method=gear reltol=1e-4 gshunt=1e-12
+* a top plate, far below the droop that is measured. trtol is 1, as ngspice
+* sets it beside the logic, because the default of 7 read the peak of a
+* turn-on spike 7 mV low at ss_cold.
+.options method=gear reltol=1e-4 gshunt=1e-12 trtol=1
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+
+* CALIBRATED STATE
+* Normal mode at code 32 from fixed levels, so no logic runs. Device
+* stress does not depend on the code, which the search leaves within a
+* step of 32 at every corner.
+vcal cal 0 0
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vtrim4 trim4 0 0
+vtrim5 trim5 0 {vdd}
+.ic v(xdut.xclockgen.latch)=0 v(xdut.xclockgen.mode)=0
 
 * STIMULUS
-* The sine runs over ten holds after READY. From 1075 ns the input jumps
-* between the full-scale limits in every hold, so each input switch turns
-* on with its bottom plate at the other limit, in both directions.
+* CLK rises at 25 + 50k ns. After two settling cycles the sine runs over
+* ten holds, and from 625 ns the input jumps between the full-scale limits
+* in every hold, so each input switch turns on with its bottom plate at
+* the other limit, in both directions.
 vclk clk_src 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
-vreset rst_n 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 100n 0 100.1n {vdd})
-vsquare square 0 pulse(-1 1 1085n 100p 100p 49.9n 100n)
-bsignal signal 0 v = time < 1075n ? sin(2 * pi * 9.0625meg * time) : v(square)
+vsquare square 0 pulse(-1 1 635n 100p 100p 49.9n 100n)
+bsignal signal 0 v = time < 625n ? sin(2 * pi * 9.0625meg * (time + 450n)) : v(square)
 binp insp 0 v = {vdd/2} + 0.2 * v(signal)
 binn insn 0 v = {vdd/2} - 0.2 * v(signal)
 
 .control
 * Every node of the four switches, named as in the cell
-save v(vdd) v(ready)
+save v(vdd)
 + v(inp) v(inn) v(outp) v(outn) v(xdut.botp) v(xdut.botn) v(xdut.ph1d) v(xdut.ph2)
 + v(xdut.xinswitchp.rst) v(xdut.xinswitchp.vh) v(xdut.xinswitchp.reset_tail) v(xdut.xinswitchp.vl) v(xdut.xinswitchp.enb) v(xdut.xinswitchp.en_early) v(xdut.xinswitchp.enb_late)
 + v(xdut.xinswitchp.enbuf) v(xdut.xinswitchp.bb) v(xdut.xinswitchp.g) v(xdut.xinswitchp.bt) v(xdut.xinswitchp.x) v(xdut.xinswitchp.bi)
@@ -30,19 +45,14 @@ save v(vdd) v(ready)
 + v(xdut.xfbswitchp.enbuf) v(xdut.xfbswitchp.bb) v(xdut.xfbswitchp.g) v(xdut.xfbswitchp.bt) v(xdut.xfbswitchp.x) v(xdut.xfbswitchp.bi)
 + v(xdut.xfbswitchn.rst) v(xdut.xfbswitchn.vh) v(xdut.xfbswitchn.reset_tail) v(xdut.xfbswitchn.vl) v(xdut.xfbswitchn.enb) v(xdut.xfbswitchn.en_early) v(xdut.xfbswitchn.enb_late)
 + v(xdut.xfbswitchn.enbuf) v(xdut.xfbswitchn.bb) v(xdut.xfbswitchn.g) v(xdut.xfbswitchn.bt) v(xdut.xfbswitchn.x) v(xdut.xfbswitchn.bi)
-tran 100p 1.4u
-
-meas tran supply find v(vdd) at=1n
-let half = supply / 2
-meas tran ready_at when v(ready)=$&half rise=1
-let cycles = floor((ready_at - 125n) / 50n) + 1
-echo "ready_cycles = $&cycles"
+* Time steps are bounded at 0.5 ns, as in the sine bench
+tran 100p 950n 0 0.5n
 
 * NODES FOR THE POST
-* From READY on, the sine first and the steps after
+* The sine first and the steps after
 set wr_singlescale
 set wr_vecnames
 wrdata stress.txt all
-echo "575e-9 1075e-9 1400e-9" > window.txt
+echo "125e-9 625e-9 950e-9" > window.txt
 .endc
 .end

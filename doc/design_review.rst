@@ -44,8 +44,8 @@ made it are in the README's table of results.
        READY.
      - The ph1d_pulse and ph1c_pulse rows hold the shortest whole pulse of
        the calibrate run, hand-over included, to 0.95 of the longest, so no
-       pulse is cut shorter than a track phase's. step prints the same
-       figures. sine runs at every corner.
+       pulse is cut shorter than a track phase's. sine runs at every
+       corner.
    * - R4
      - PH1 shorts the outputs 0.5 to 1 ns after STROBE, before the
        StrongARM has finished at ss_cold, so its offset acts two to three

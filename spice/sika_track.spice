@@ -27,6 +27,10 @@ Cwire_outp OUTP VSS 25f      ; 120 um to the ADC and the comparator
 Cwire_outn OUTN VSS 25f    ; matched to Cwire_outp
 Cwire_ph1d ph1d VSS 10f      ; 60 um to both input switches
 Cwire_ph2 ph2 VSS 10f        ; 60 um to both feedback switches
+Cwire_topp topp VSS 8f       ; 40 um from the sampler to the OTA input
+Cwire_topn topn VSS 8f       ; matched to Cwire_topp
+Cwire_botp botp VSS 10f      ; 50 um from the sampler to both bootstrapped switches
+Cwire_botn botn VSS 10f      ; matched to Cwire_botp
 Cwire_strobe strobe VSS 5f   ; 30 um to the comparator
 Cwire_itrim itrim VSS 5f     ; 30 um to the trim DAC
 Cwire_trimp trimp VSS 5f    ; 30 um from the trim DAC to the folding node

@@ -2,7 +2,7 @@ package require Tcl 8.6
 package require math::linearalgebra
 
 namespace eval measure {
-    namespace export read_columns sine_fit bin_powers sfdr_dbc sndr_db settle_time droop_slope worst
+    namespace export read_columns sine_fit bin_powers sfdr_dbc sndr_db settle_time step_settling line_fit droop_slope worst
 }
 
 # READING
@@ -146,8 +146,10 @@ proc measure::sndr_db {samples signal_bin} {
 # SETTLING
 # Time from start until the waveform last leaves the band of tolerance times
 # the step around its final value. The step is the final value less the
-# value at start, and the final value is the last point.
-proc measure::settle_time {points start tolerance} {
+# value at start. The final value is the last point, or, where a reference
+# line {slope intercept} is given, that line at each time, so a slow drift
+# of the held value is not read as settling.
+proc measure::settle_time {points start tolerance {reference {}}} {
     if {[llength $points] < 3} {
         error "measure: settling needs at least 3 points"
     }
@@ -159,9 +161,12 @@ proc measure::settle_time {points start tolerance} {
     if {[llength $inside] < 3} {
         error "measure: fewer than 3 points after the start at $start"
     }
+    if {[llength $reference] == 0} {
+        set reference [list 0.0 [lindex $inside end 1]]
+    }
+    lassign $reference slope intercept
     set initial [lindex $inside 0 1]
-    set final [lindex $inside end 1]
-    set band [expr {abs($tolerance * ($final - $initial))}]
+    set band [expr {abs($tolerance * ($intercept + $slope * [lindex $inside end 0] - $initial))}]
     if {$band == 0.0} {
         error "measure: the waveform makes no step"
     }
@@ -170,11 +175,13 @@ proc measure::settle_time {points start tolerance} {
     foreach point [lrange $inside 1 end] {
         lassign $previous time_before value_before
         lassign $point time value
-        if {abs($value_before - $final) > $band} {
+        set error_before [expr {$value_before - $intercept - $slope * $time_before}]
+        set error [expr {$value - $intercept - $slope * $time}]
+        if {abs($error_before) > $band} {
             # crossing into the band, found by linear interpolation
-            set target [expr {$value_before < $final ? $final - $band : $final + $band}]
-            if {$value != $value_before && abs($value - $final) <= $band} {
-                set settled [expr {$time_before + ($target - $value_before) * ($time - $time_before) / ($value - $value_before)}]
+            set target [expr {$error_before < 0 ? -$band : $band}]
+            if {$error != $error_before && abs($error) <= $band} {
+                set settled [expr {$time_before + ($target - $error_before) * ($time - $time_before) / ($error - $error_before)}]
             } else {
                 set settled $time
             }
@@ -186,16 +193,31 @@ proc measure::settle_time {points start tolerance} {
     set tail_start [expr {[lindex $inside end 0] - 0.1 * ([lindex $inside end 0] - [lindex $inside 0 0])}]
     foreach point $inside {
         lassign $point time value
-        if {$time >= $tail_start && abs($value - $final) > 0.5 * $band} {
+        if {$time >= $tail_start && abs($value - $intercept - $slope * $time) > 0.5 * $band} {
             error "measure: the waveform has not settled by the end of its window"
         }
     }
     return [expr {$settled - $start}]
 }
 
-# DROOP
-# Least-squares slope of the waveform between two times, in volts a second.
-proc measure::droop_slope {points from to} {
+# STEP SETTLING
+# Settling of a stretched hold that starts at start, judged against a line
+# through 40 to 100 ns of the hold, so that a slow drift of the held value
+# is not read as settling. Returns the settling time and the line as
+# {slope intercept}.
+proc measure::step_settling {points start tolerance} {
+    set line [line_fit $points [expr {$start + 40e-9}] [expr {$start + 100e-9}]]
+    set early {}
+    foreach point $points {
+        if {[lindex $point 0] <= $start + 100e-9} {lappend early $point}
+    }
+    return [list [settle_time $early $start $tolerance $line] $line]
+}
+
+# STRAIGHT LINE
+# Least-squares line through the waveform between two times, as {slope
+# intercept} in volts a second and volts.
+proc measure::line_fit {points from to} {
     set sum_t 0.0
     set sum_v 0.0
     set sum_tt 0.0
@@ -217,7 +239,14 @@ proc measure::droop_slope {points from to} {
     if {$spread <= 0.0} {
         error "measure: the points between $from and $to share one time"
     }
-    return [expr {($count * $sum_tv - $sum_t * $sum_v) / $spread}]
+    set slope [expr {($count * $sum_tv - $sum_t * $sum_v) / $spread}]
+    return [list $slope [expr {($sum_v - $slope * $sum_t) / $count}]]
+}
+
+# DROOP
+# Least-squares slope of the waveform between two times, in volts a second.
+proc measure::droop_slope {points from to} {
+    return [lindex [line_fit $points $from $to] 0]
 }
 
 # LOGIC LEVELS

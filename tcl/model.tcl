@@ -10,9 +10,12 @@ namespace eval model {
     variable records 16
     variable source_ohm 50.0
     variable cs_farad 1.0e-12
-    variable frequency 9.0625e6
-    variable phase_deg 17.0
-    variable first_edge_ns 575.05
+
+    # Sampling network alone: 16 clock edges from 125 ns at 17/64 of the
+    # clock, the top plates read from 1 to 8 ns after each edge
+    variable network_frequency 5.3125e6
+    variable network_first_ns 125.05
+    variable network_window_ns {1.0 8.0}
 }
 
 # DECKS
@@ -169,6 +172,57 @@ proc model::sampling_delay {samples frequency phase_deg first period} {
     return [expr {$shift / (2 * $pi * $frequency)}]
 }
 
+# SAMPLED CHARGE
+# Rows {time vd_bot vd_top} of the sampling network, whose top plates float
+# from PH1's fall while the bottom plates follow the input. Then vd_top =
+# k (vd_bot - s) within each cycle, with k = Cs / (Cs + Cp) the same in
+# every cycle and s the bottom-plate difference at the sampling instant.
+# k comes from every cycle at once, so a cycle near a peak of the sine,
+# where the bottom plate hardly moves, still gives its s. Returns one s for
+# each edge.
+proc model::network_samples {rows edges from to} {
+    set cycles {}
+    foreach edge $edges {
+        set bottom {}
+        set top {}
+        foreach row $rows {
+            lassign $row time vd_bot vd_top
+            if {$time >= $edge + $from && $time <= $edge + $to} {
+                lappend bottom $vd_bot
+                lappend top $vd_top
+            }
+        }
+        if {[llength $bottom] < 3} {
+            error "model: fewer than 3 points of the sampling network after the edge at $edge"
+        }
+        set mean_bottom [expr {[tcl::mathop::+ {*}$bottom] / [llength $bottom]}]
+        set mean_top [expr {[tcl::mathop::+ {*}$top] / [llength $top]}]
+        lappend cycles [list $bottom $top $mean_bottom $mean_top]
+    }
+    set sum_bt 0.0
+    set sum_bb 0.0
+    foreach cycle $cycles {
+        lassign $cycle bottom top mean_bottom mean_top
+        foreach b $bottom t $top {
+            set sum_bt [expr {$sum_bt + ($b - $mean_bottom) * ($t - $mean_top)}]
+            set sum_bb [expr {$sum_bb + ($b - $mean_bottom) ** 2}]
+        }
+    }
+    if {$sum_bb <= 0.0 || $sum_bt <= 0.0} {
+        error "model: the floating top plates do not follow the bottom plates"
+    }
+    set k [expr {$sum_bt / $sum_bb}]
+    if {$k > 1.0} {
+        error "model: the top plates follow the bottom plates by [format %.3f $k], more than the capacitors allow"
+    }
+    set samples {}
+    foreach cycle $cycles {
+        lassign $cycle bottom top mean_bottom mean_top
+        lappend samples [expr {$mean_bottom - $mean_top / $k}]
+    }
+    return $samples
+}
+
 # TRIM STEP
 # Held OUTP-OUTN at codes from 0 to 63, rows {code vd}, from the hold
 # fixture, whose DC paths close the loop with a feedback factor of exactly
@@ -244,9 +298,9 @@ proc model::main {} {
     variable records
     variable source_ohm
     variable cs_farad
-    variable frequency
-    variable phase_deg
-    variable first_edge_ns
+    variable network_frequency
+    variable network_first_ns
+    variable network_window_ns
     global env
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
         if {![info exists env($name)]} {
@@ -287,6 +341,28 @@ proc model::main {} {
     set trim [simulate $folder trim [deck [file join $root benches model trim.sp] $header $netlist]]
     lassign [trim_step [measure::read_columns [file join $folder trim trim.txt] 2] $beta] step above below
 
+    # INJECTION OFFSET
+    # A hold of a zero input in calibration at code 32, where the half unit
+    # raises the output by half a step
+    set hold32 [simulate $folder offset32 [deck [file join $root benches offset32.sp] $header $netlist]]
+    set offset [expr {[figure $hold32 offset32_mv offset32] * 1e-3 - $step / 2}]
+
+    # SAMPLING INSTANT
+    # The source, input switch and sampler alone, with a sine of another
+    # frequency
+    set vcmi [figure $noise vcmi noise]
+    set network [simulate $folder sampling [deck [file join $root benches model sampling.sp] $header $netlist \
+        [list {vcmi vcmi 0 0\.35} "vcmi vcmi 0 $vcmi"]]]
+    set ph1_delay [figure $network ph1_delay_ns sampling]
+    set edges {}
+    for {set edge 0} {$edge < $records} {incr edge} {
+        lappend edges [expr {($network_first_ns + 50.0 * $edge) * 1e-9}]
+    }
+    lassign $network_window_ns from to
+    set samples [network_samples [measure::read_columns [file join $folder sampling plates.txt] 3] \
+        $edges [expr {$from * 1e-9}] [expr {$to * 1e-9}]]
+    set delay [sampling_delay $samples $network_frequency 0.0 [lindex $edges 0] 50e-9]
+
     set record [finish $record_run]
     set held {}
     foreach row [measure::read_columns [file join $folder record samples.txt] 2] {
@@ -295,22 +371,18 @@ proc model::main {} {
     if {[llength $held] != $records} {
         error "model: the transistor record has [llength $held] samples, not $records"
     }
-    set before [expr {[figure $record offset_before_mv record] * 1e-3}]
-    set ph1_delay [figure $record ph1_delay_ns record]
     set code [figure $record code record]
-    set delay [sampling_delay $held $frequency $phase_deg [expr {$first_edge_ns * 1e-9}] 50e-9]
 
     # PARAMETERS
     # The track network lags the input by (source + Ron) Cs, which the model
-    # draws itself, so the fitted rest is the delay less PH1 plus the lag.
-    # The hold of edge 2 in calibration shows the offset at code 32 with
-    # the half unit raising it by half a step.
+    # draws itself, so the rest is the network's delay less PH1 plus the
+    # lag. Nothing is fitted on the record that the model is compared with.
     set lag [expr {($source_ohm + $ron_ohm) * $cs_farad}]
     set parameters [dict create \
         VDD $env(SIGNOFF_VDD) RON $ron_ohm T_PH1 $ph1_delay \
         T_FIT [expr {($delay + $lag) * 1e9 - $ph1_delay}] \
         GAIN $gain K3 $k3 K5 $k5 GBW [expr {$crossover / $beta}] BETA $beta \
-        OFFSET [expr {$before - $step / 2}] TRIM_STEP $step]
+        OFFSET $offset TRIM_STEP $step]
     set channel [open [file join $folder model_params.txt] w]
     dict for {name value} $parameters {
         puts $channel "$name $value"
@@ -328,9 +400,10 @@ proc model::main {} {
     puts [format "gbw_mhz = %.1f" [expr {$crossover / $beta / 1e6}]]
     puts [format "beta = %.4f" $beta]
     puts [format "ron_ohm = %.2f" $ron_ohm]
+    puts [format "vcmi_v = %.4f" $vcmi]
     puts [format "ph1_delay_ns = %.4f" $ph1_delay]
     puts [format "sampling_delay_ns = %.4f" [expr {$delay * 1e9}]]
-    puts [format "injection_offset_mv = %.4f" [expr {($before - $step / 2) * 1e3}]]
+    puts [format "injection_offset_mv = %.4f" [expr {$offset * 1e3}]]
     puts [format "trim_step_mv = %.4f" [expr {$step * 1e3}]]
     puts [format "trim_above_mv = %.3f" [expr {$above * 1e3}]]
     puts [format "trim_below_mv = %.3f" [expr {$below * 1e3}]]

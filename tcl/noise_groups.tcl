@@ -7,12 +7,13 @@
 #   tclsh tcl/noise_groups.tcl FOLDER
 #
 # The groups follow the hold bench's own instances (benches/hold.inc):
-#   switches  sika_bootswitch, sika_sampler, and the kit MOS that the hold
-#             bench places itself as stand-ins for the feedback switches
+#   switches  the kit MOS that the hold bench places itself as stand-ins
+#             for the feedback switches
 #   dac       sika_trimdac
 # sika_comparator and the bench's own parts are left in the remainder, and
-# so is sika_ota: it is drawn, and the extracted netlist that the benches
-# simulate names its devices afresh, so no quiet list can name them.
+# so are the drawn cells (sika_ota, sika_sampler and the input switches'
+# sika_bootswitch): the extracted netlists that the benches simulate name
+# their devices afresh, so no quiet list can name them.
 # A cell of the hold bench that is in none of these fails, so that a new
 # block is given its group.
 
@@ -21,8 +22,8 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval noise_groups {
     variable cells {
         sika_ota        rest
-        sika_bootswitch switches
-        sika_sampler    switches
+        sika_bootswitch rest
+        sika_sampler    rest
         sika_trimdac    dac
         sika_comparator rest
         sg13_lv_nmos    switches

@@ -71,9 +71,10 @@ proc plot_data::read_samples {path} {
 
 # SETTLING
 # The held difference of one step run over its window, with the settling
-# time that post.tcl gives. Returns start, final value, step, settling time
-# and the {time error} points of the first part of the hold, in seconds and
-# volts, thinned to the spacing given.
+# time that post.tcl gives. Returns start, final value (the drift line at
+# the end of the part drawn), step, settling time and the {time error}
+# points of the first part of the hold against the drift line, in seconds
+# and volts, thinned to the spacing given.
 proc plot_data::settling {folder} {
     variable tolerance
     variable shown
@@ -90,8 +91,9 @@ proc plot_data::settling {folder} {
     if {[llength $points] < 3} {
         error "plot_data: fewer than 3 points of [file join $folder hold.txt] lie in its window"
     }
-    set settle [measure::settle_time $points $start $tolerance]
-    set final [lindex $points end 1]
+    lassign [measure::step_settling $points $start $tolerance] settle line
+    lassign $line slope intercept
+    set final [expr {$intercept + $slope * ($start + $shown)}]
     set step [expr {$final - [lindex $points 0 1]}]
     set errors {}
     set drawn -1.0
@@ -100,7 +102,7 @@ proc plot_data::settling {folder} {
         if {$time > $start + $shown} break
         if {$time - $start - $drawn >= $spacing} {
             set drawn [expr {$time - $start}]
-            lappend errors [list $drawn [expr {$value - $final}]]
+            lappend errors [list $drawn [expr {$value - $intercept - $slope * $time}]]
         }
     }
     return [list $start $final $step $settle $errors]

@@ -123,10 +123,22 @@ if {[catch {
             puts [format "sfdr_dbc = %.2f" [measure::sfdr_dbc $values 29]]
         }
         step {
+            # The held value drifts slowly through a stretched hold, so
+            # settling is judged against the drift's line. The figure
+            # against the value at the end of the window is printed beside
+            # it.
             lassign [hold_window $folder] start stop points
-            set settle [measure::settle_time $points $start 0.001]
+            lassign [measure::step_settling $points $start 0.001] settle line
             puts [format "settle_ns = %.3f" [expr {$settle * 1e9}]]
-            shortest_track_pulses [measure::read_columns [file join $folder digital.txt] 5]
+            puts [format "drift_mv_per_us = %.4f" [expr {abs([lindex $line 0]) * 1e-3}]]
+            set final [lindex $points end 1]
+            set at_line [expr {[lindex $line 1] + [lindex $line 0] * ($start + 20e-9)}]
+            puts [format "drift_to_end_mv = %.4f" [expr {abs($final - $at_line) * 1e3}]]
+            if {[catch {measure::settle_time $points $start 0.001} settle_end]} {
+                puts stderr "post.tcl: settling against the end of the window: $settle_end"
+            } else {
+                puts [format "settle_end_ns = %.3f" [expr {$settle_end * 1e9}]]
+            }
         }
         droop {
             # the first 100 ns of the hold settle and the next microsecond is judged

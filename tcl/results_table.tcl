@@ -12,9 +12,10 @@ package require Tcl 8.6
 package require json
 
 namespace eval results_table {
-    # Rows whose figure comes from no transistor run alone
+    # Rows whose figure comes from no transistor run alone. {view} stands
+    # for the view of the run's transistor benches.
     variable own_views {
-        agreement       "the model against extracted sika_ota, other cells schematic"
+        agreement       "the model against {view}"
         logic_bench     "sika_cal RTL and the model in Icarus"
         logic_reset     "sika_cal RTL in Icarus"
         flow_violations "sika_cal routed by the stock OpenROAD flow"
@@ -53,7 +54,10 @@ proc results_table::table {path} {
         # the pending reason is the project's own, and the README says it elsewhere
         regsub {\s*\[open: .*\]$} [dict get $item text] "" text
         set name [dict get $item name]
-        set shown [expr {[dict exists $results_table::own_views $name] ? [dict get $results_table::own_views $name] : $view}]
+        set shown $view
+        if {[dict exists $results_table::own_views $name]} {
+            set shown [string map [list "{view}" $view] [dict get $results_table::own_views $name]]
+        }
         lappend lines "| $name | [string map {| /} $text] | $shown | $met |"
     }
     return [join $lines \n]

@@ -155,6 +155,50 @@ test settle-flat {a flat line makes no step and fails} -body {
     measure::settle_time {{0 0.1} {1e-9 0.1} {2e-9 0.1} {3e-9 0.1}} 0.0 0.001
 } -returnCodes error -match glob -result {*no step*}
 
+test settle-drifting-reference {against its drift line a rise drifting 4 mV/us reads tau ln 1000} -body {
+    set points {}
+    foreach point [exponential 0.0 0.4 1e-9 0.0 200e-9 0.01e-9] {
+        lassign $point time value
+        lappend points [list $time [expr {$value - 4000.0 * $time}]]
+    }
+    set line [measure::line_fit $points 40e-9 100e-9]
+    close_to [measure::settle_time $points 0.0 0.001 $line] [expr {1e-9 * log(1000)}] 0.02e-9
+} -result 1
+
+test settle-drift-without-reference {the same drift read against its last point counts as settling, to about 100 ns} -body {
+    set points {}
+    foreach point [exponential 0.0 0.4 1e-9 0.0 200e-9 0.01e-9] {
+        lassign $point time value
+        lappend points [list $time [expr {$value - 4000.0 * $time}]]
+    }
+    expr {[measure::settle_time $points 0.0 0.001] > 90e-9}
+} -result 1
+
+test step-settling {a stretched hold drifting 4 mV/us settles in tau ln 1000 and gives its drift} -body {
+    set points {}
+    foreach point [exponential 0.0 0.4 1e-9 5e-9 205e-9 0.01e-9] {
+        lassign $point time value
+        lappend points [list $time [expr {$value - 4000.0 * $time}]]
+    }
+    lassign [measure::step_settling $points 5e-9 0.001] settle line
+    list [close_to $settle [expr {1e-9 * log(1000)}] 0.02e-9] [format %.1f [lindex $line 0]]
+} -result {1 -4000.0}
+
+# STRAIGHT LINE
+test line-fit {a ramp of -2 mV/us from 0.3 V reads its slope and intercept} -body {
+    set points {}
+    for {set k 0} {$k <= 100} {incr k} {
+        set time [expr {$k * 1e-9}]
+        lappend points [list $time [expr {0.3 - 2000.0 * $time}]]
+    }
+    lassign [measure::line_fit $points 10e-9 90e-9] slope intercept
+    list [format %.1f $slope] [format %.4f $intercept]
+} -result {-2000.0 0.3000}
+
+test line-fit-empty {no points in the window fails} -body {
+    measure::line_fit {{0 1.0} {1e-7 0.0}} 1e-6 2e-6
+} -returnCodes error -match glob -result {*fewer than 3 points*}
+
 # DROOP
 test droop-slope {a ramp of -2 mV/us reads -2000 V/s} -body {
     set points {}

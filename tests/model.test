@@ -36,6 +36,55 @@ test delay-short {three samples are too few for a fit} -body {
     model::sampling_delay [held_sine 0 3] 9.0625e6 17 575.05e-9 50e-9
 } -returnCodes error -match glob -result {*at least 4 samples*}
 
+# SAMPLED CHARGE
+# Rows of a network whose bottom plate follows 0.4 sin(2 pi f t) and whose
+# top plate floats from edge + sample with k = 0.9, read every 0.1 ns
+proc network_rows {sample k edges} {
+    set pi [expr {acos(-1)}]
+    set rows {}
+    foreach edge $edges {
+        set held [expr {0.4 * sin(2 * $pi * 5.3125e6 * ($edge + $sample))}]
+        for {set n 0} {$n <= 100} {incr n} {
+            set time [expr {$edge + $n * 0.1e-9}]
+            set bottom [expr {0.4 * sin(2 * $pi * 5.3125e6 * $time)}]
+            set top [expr {$time < $edge + $sample ? 0.0 : $k * ($bottom - $held)}]
+            lappend rows [list $time $bottom $top]
+        }
+    }
+    return $rows
+}
+
+proc network_edges {} {
+    set edges {}
+    for {set n 0} {$n < 16} {incr n} {
+        lappend edges [expr {125.05e-9 + $n * 50e-9}]
+    }
+    return $edges
+}
+
+test network-delay {a top plate that floats 0.2 ns after each edge gives a delay of 0.2 ns} -body {
+    set edges [network_edges]
+    set samples [model::network_samples [network_rows 0.2e-9 0.9 $edges] $edges 1e-9 8e-9]
+    near [model::sampling_delay $samples 5.3125e6 0.0 [lindex $edges 0] 50e-9] 0.2e-9 1e-13
+} -result 1
+
+test network-later {floating 0.5 ns after each edge reads later than 0.2 ns, by 0.3 ns} -body {
+    set edges [network_edges]
+    set early [model::network_samples [network_rows 0.2e-9 0.9 $edges] $edges 1e-9 8e-9]
+    set late [model::network_samples [network_rows 0.5e-9 0.5 $edges] $edges 1e-9 8e-9]
+    near [expr {[model::sampling_delay $late 5.3125e6 0.0 [lindex $edges 0] 50e-9] \
+        - [model::sampling_delay $early 5.3125e6 0.0 [lindex $edges 0] 50e-9]}] 0.3e-9 1e-13
+} -result 1
+
+test network-no-follow {top plates that stay still fail} -body {
+    set edges [network_edges]
+    model::network_samples [network_rows 0.2e-9 0.0 $edges] $edges 1e-9 8e-9
+} -returnCodes error -match glob -result {*do not follow*}
+
+test network-empty {an edge with no points in its window fails} -body {
+    model::network_samples [network_rows 0.2e-9 0.9 [network_edges]] [list 2e-6] 1e-9 8e-9
+} -returnCodes error -match glob -result {*fewer than 3 points*}
+
 # GAIN CURVE
 proc curve_rows {offset gain k3 k5} {
     set rows {}

@@ -11,20 +11,20 @@ proc groups_of {bench} {
 }
 
 # GROUPS
-test groups-drawn-ota {the drawn OTA gets no quiet command and stays in the remainder} -body {
+test groups-drawn-cells {the drawn OTA and switch get no quiet command and stay in the remainder} -body {
     set groups [groups_of hold.inc]
     list [lsort [dict keys $groups]] \
-        [llength [lsearch -all -glob [concat [dict get $groups switches] [dict get $groups dac]] *xota.*]] \
+        [llength [lsearch -all -regexp [concat [dict get $groups switches] [dict get $groups dac]] {xota\.|xsw\.}]] \
         [join [lsort -unique [lmap command [dict get $groups rest] {lindex $command 1}]] " "]
-} -result {{dac rest switches} 0 {@n.xota.xrref.nr1[sw_noise]=0 xota.xmin1:sg13g2_lv_pmos_psp xota.xmin2:sg13g2_lv_pmos_psp xota.xmsw:sg13g2_lv_nmos_psp}}
+} -result {{dac rest switches} 0 {@n.xota.xrref.nr1[sw_noise]=0 xota.xmin1:sg13g2_lv_pmos_psp xota.xmin2:sg13g2_lv_pmos_psp xota.xmsw:sg13g2_lv_nmos_psp xsw.xmain:sg13g2_lv_nmos_psp}}
 
 test groups-nmos-model {an NMOS is quieted on the NMOS card, not the PMOS one} -body {
     lsort -unique [lmap command [dict get [groups_of hold.inc] dac] {lindex $command 1}]
 } -result {xdac.xsrc:sg13g2_lv_pmos_psp}
 
-test groups-switches {the switch cell, upper case kept out, and the bench's own stand-in are switches} -body {
+test groups-switches {only the bench's own stand-in is a switch once the switch cell is drawn} -body {
     lsort -unique [lmap command [dict get [groups_of hold.inc] switches] {lindex $command 1}]
-} -result {xstand:sg13g2_lv_nmos_psp xsw.xmain:sg13g2_lv_nmos_psp}
+} -result {xstand:sg13g2_lv_nmos_psp}
 
 test groups-one-parameter-a-command {every altermod sets one parameter} -body {
     set counts {}

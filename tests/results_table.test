@@ -47,4 +47,8 @@ test table-garbled {a file that is not JSON fails} -body {
     results_table::table [file join $cases samples_garbled.txt]
 } -returnCodes error -match glob -result {results_table*}
 
+test table-two-drawn {every drawn cell is named, in the agreement row's view too} -body {
+    lrange [split [results_table::table [file join $cases report_two_drawn.json]] \n] 2 end
+} -result {{| agreement | 0.48 mV (at most 2) at ss_cold | the model against extracted sika_ota, sika_sampler, other cells schematic | yes |} {| sfdr | 77.7 dBc (at least 60) at ss_hot | extracted sika_ota, sika_sampler, other cells schematic | yes |}}
+
 cleanupTests

@@ -1,0 +1,41 @@
+# Bench run time before more cells are extracted
+
+The bench runs of the CI run of commit ecaa4dd summed to 10 247 s, and every further extracted cell makes each transient slower. Most of that time went into device evaluation at time points that no figure needed.
+
+## Causes
+
+- The step and stress benches gave `tran` no step bound of its own, so ngspice bounded the step at TSTEP (20 ps and 100 ps).
+- Any XSPICE device makes ngspice cut trtol from 7 to 1. The step, stress and droop benches ran the d_cosim logic only to reach a calibrated state, although none of their rows depends on the code.
+- The same three benches held reset and ran the search for 575 ns before their own stimulus.
+
+## Changes
+
+- step, stress and droop drive CAL low and the trim code at 32 from fixed levels, with the clock generator's latch started in normal mode and the outputs given a .nodeset at VCM, so the operating point converges on its own and no logic runs. The search reaches 31 or 32 without mismatch at the four corners, so the held value differs from a calibrated one by at most a step (0.55 mV), which moves neither a settling time (judged against the hold's own final value), a droop slope nor a device voltage. Their stimulus starts after two ordinary cycles, at 125 ns instead of 575 ns.
+- step is bounded at 0.2 ns and stress at 0.5 ns.
+- stress keeps trtol at 1 with `.options trtol=1`. With the default of 7 the largest turn-on spike of XMNE in an input switch read 0.9806 of the supply at ss_cold against 0.9883 before, because the coarser steps cut its peak, and with trtol at 1 it read 0.9869.
+- stress shifts its sine by the 450 ns that its start moved, so every clock edge meets the same input as before.
+- calibrate and startup keep the logic and are bounded at 1 ns instead of 0.5 ns. sine keeps its 0.5 ns bound, because 1 ns moved its SFDR at ss_hot by 0.86 dB, close to the 1 dB allowed.
+- `.options xtrtol=7`, which keeps trtol at 7 beside the logic, was tried on calibrate, sine and startup and dropped. calibrate ran a quarter faster with the same figures at tt and ss_cold, but sine and startup at ss_hot both stopped with "Timestep too small ... trouble with node vcm" (at 256 ns and 1.76 us), so the option does not complete every run.
+
+## Checks
+
+Each change was run at the worst corner of each figure it can move, in clones of commit ecaa4dd with the extracted OTA and the other cells as schematics, on 2026-12-25. Run time is the run folder's last file time less its first, on a machine busy with other runs.
+
+| bench, corner | figure | before | after | run time before, after |
+|---|---|---|---|---|
+| step, ss_cold | settle_ns against the value at 200 ns | 15.065 | 15.648 | 300 s, 38 s |
+| step, ss_cold | settle_ns against the drift line | 12.257 | 12.169 | |
+| step, ss_hot | settle_ns against the value at 200 ns | 14.951 | 15.038 | 273 s, 44 s |
+| step, ss_hot | settle_ns against the drift line | 15.392 | 15.467 | |
+| step, tt | settle_ns against the value at 200 ns | 12.077 (20 ps bound), 12.132 (0.2 ns bound) | 12.125 | 285 s, 35 s |
+| step, ff_cold | settle_ns against the value at 200 ns | 11.698 | 11.771 | 36 s after |
+| stress, ss_cold | ratio (sine, steps) | 0.9883 (0.9883, 0.9869) | 0.9869 (0.9862, 0.9869) | 271 s, 130 s |
+| droop, ss_hot at 105 C | droop_mv_per_us | 1.2099 | 1.1984 | 93 s, 37 s |
+| calibrate, tt, 1 ns bound | offset_mv, offset_before_mv | 0.12126, -0.11357 | 0.12122, -0.11464 | 122 s, 80 s |
+| calibrate, ss_cold, 1 ns bound | offset_mv, offset_before_mv | -0.28653, -0.03116 | -0.28653, -0.03671 | 132 s, 88 s |
+| startup, ss_hot, 1 ns bound | cm_error_mv, offset_mv | 10.3499, 0.13635 | 10.3306, 0.13646 | 312 s after |
+| sine, ss_hot, 1 ns bound (not kept) | sfdr_dbc, gain | 77.73, 0.99839 | 78.59, 0.99835 | 462 s after |
+
+Every figure moved by less than the tolerance set for it (0.1 ns of settling, 0.002 of the stress ratio, 0.05 mV of offset, 1 dB of SFDR), except settling against the value at 200 ns at ss_cold, which moved by 0.58 ns. That figure is no longer the row's. The held value there drifts by 0.34 mV between 20 and 200 ns of the stretched hold, 85% of the 0.4 mV band, so a drift that differs by 0.02 mV between two runs moves the band crossing by half a nanosecond. The note "Step settling against a drifting final value" gives the cause and the reference that the row now uses. Against that reference the two runs agree within 0.09 ns at both slow corners.
+
+The calibrate runs before and after were made without mismatch at tt and ss_cold, and the figures before for startup and sine are those of the CI run of commit 3da011c, which had the same netlists.
