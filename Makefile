@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all rtl sim test tcltest signoff noise_groups build_noise_groups comparator block crossings layout extract layout_png model-spectrum logic flow supply-split area ph1d-sweep plots datasheet clean
+.PHONY: all rtl sim test tcltest signoff noise_groups build_noise_groups comparator block crossings layout extract layout_png model-spectrum logic flow supply-split area ph1d-sweep plots datasheet run-time clean
 
 all: rtl
 
@@ -124,6 +124,11 @@ plots:
 
 datasheet:
 	tclsh tcl/corner_table.tcl $(RUN) doc/datasheet.md
+
+# Each bench's runs of a sign-off run, as the README's run-time table
+# counts them
+run-time:
+	tclsh tcl/run_time.tcl $(RUN)
 
 clean:
 	rm -rf build

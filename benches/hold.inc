@@ -37,11 +37,11 @@ xinswitchn inn botn ph1d vdd 0 sika_bootswitch
 * In .op the bootstrapped gate floats, because the boost capacitor's charge
 * has no DC level. Each feedback switch is stood in for by its main device,
 * copied from sika_bootswitch, with its gate at the output plus the boost
-* of 0.9 of the inner rail (VDD less 0.08 V) that the cell gives.
+* of 0.92 of the inner rail (VDD less 0.11 V) that the cell gives.
 xfbmainp botp gatefbp outp 0 sg13_lv_nmos w=42u l=0.13u ng=6 as=10.08p ad=7.98p ps=58.88u pd=44.28u
 xfbmainn botn gatefbn outn 0 sg13_lv_nmos w=42u l=0.13u ng=6 as=10.08p ad=7.98p ps=58.88u pd=44.28u
-bgatefbp gatefbp 0 v = v(outp) + 0.9 * ({vdd} - 0.08)
-bgatefbn gatefbn 0 v = v(outn) + 0.9 * ({vdd} - 0.08)
+bgatefbp gatefbp 0 v = v(outp) + 0.92 * ({vdd} - 0.11)
+bgatefbn gatefbn 0 v = v(outn) + 0.92 * ({vdd} - 0.11)
 
 xsampler botp botn topp topn outp outn vcm vcmi ph1 ph1b ph1c vdd 0 sika_sampler
 xota ota_inp ota_inn outp outn vcm vcmi ibias itrim trimp trimn ph1 ph1b ph2 ph2b vdd 0 cmfb cmctl sika_ota

@@ -241,3 +241,63 @@ the hold-loop margin with the input capacitance in place (75 to 79 degrees),
 settling (15.1 ns at ss_hot), the CMFB refresh switches' time constant and
 CMCTL's range, the trim step, and the offset after calibration at tt over
 ten seeds.
+
+Review of revision 2
+--------------------
+
+The plan's second revision (the rest of the core drawn, wider margins and a
+40 MS/s rate) was read by one reviewer who had no part in it, against the
+specification, the plan and the signed-off design, by reading and hand
+estimates only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The 9 000 s budget of bench runs had no defined measure and was
+       closed by additions alone: five more extracted cells and the
+       40 MS/s rows would reach about 15 000 s, about 125 minutes on two
+       cores.
+     - impossible budget
+     - The measure is each run folder's last file time less its first,
+       summed over one CI run. The step, stress and droop benches run
+       without the logic from fixed CAL and TRIM levels, every transient
+       has a step bound, and calibrate and startup are bounded at 1 ns.
+     - The README's run-time table, from the CI run named there.
+   * - V2
+     - RATE doubling every current of the OTA also doubles its
+       resistor-set levels (vrn 0.52 V, the top devices' VSD 0.36 V, the
+       VCMI drop 0.56 V at ss_hot and 1.08 V), which leaves the input pair
+       and both stacks without headroom.
+     - broken OTA at 40 MS/s
+     - Open until the OTA's revision for 40 MS/s: RATE is to double only
+       the main path, the booster tails with their capacitors, the CMFB
+       replica and ITRIM.
+     - Open.
+   * - V3
+     - The 40 MS/s settling row counts from CLK's rise and PH2 rises
+       2.3 ns later, so the loop has 7.7 ns. Doubling the current doubles
+       gm and node capacitance together and the margin falls to about 60
+       degrees with about 10.1 ns to settle.
+     - likely misses settling at 40 MS/s
+     - Open until the OTA's revision for 40 MS/s: about 2.2 times today's
+       crossover at 70 degrees by raising the non-dominant poles, the slow
+       tail removed first, beta 0.93 or more.
+     - Open.
+   * - V4
+     - The bootstrapped switch's 13.5 kohm upper rail resistor carries
+       about 5 uA of switching current at 20 MHz, so at 40 MHz vh falls
+       about 70 mV more and ron_spread reaches about 15 ohm against 10.
+     - likely misses ron_spread
+     - The inner rails' resistors are about a quarter of their old value,
+       so vh moves little with the EN rate, and the block bench runs EN at
+       20 and 40 MHz.
+     - The ron_spread row of signoff/sika_bootswitch.toml at both rates
+       and every corner on the extracted cell, and the stress row of
+       signoff/sika_track.toml, in the CI run named in the README.

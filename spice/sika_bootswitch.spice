@@ -2,10 +2,12 @@
 
 * INNER RAILS
 * Every transistor sits between vh and vl or ground, so each one keeps about
-* 70 mV of margin below the supply for clock kicks and overshoots.
-XRH VDD vh VSS rppd w=0.5u l=26u b=0                                                           $ 13.5 kohm, holds vh about 0.08 V under the supply
-XRM vh vl VSS rppd w=0.5u l=330u b=0                                                           $ 170 kohm, sets a bleed of about 6 uA
-XRL vl VSS VSS rppd w=0.5u l=26u b=0                                                           $ 13.5 kohm, holds vl about 0.08 V over ground
+* 0.1 V of margin below the supply for clock kicks and overshoots. The
+* bleed is large against the boost recharge (5 uA at 20 MHz), so that vh
+* hardly moves with the EN rate.
+XRH VDD vh VSS rppd w=0.5u l=6u b=0                                                            $ 3.2 kohm, vh about 0.1 V under the supply, 15 mV lower at 40 MHz
+XRM vh vl VSS rppd w=0.5u l=58u b=0                                                            $ 30 kohm, sets a bleed of about 33 uA
+XRL vl VSS VSS rppd w=0.5u l=6u b=0                                                            $ 3.2 kohm, holds vl about 0.1 V over ground
 XCH vh VSS cap_cmim w=26u l=26u                                                                $ 1 pF, carries the boost recharge
 XCL vl VSS cap_cmim w=18u l=18u                                                                $ 0.5 pF, takes the input stage discharge
 
@@ -20,14 +22,13 @@ XCA enb VSS cap_cmim w=2.6u l=2.6u                                              
 XMNA enb EN vl VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u             $ fast fall starts the turn-on
 XMPS1 en_early enb vh vh sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ delay stage
 XMNS1 en_early enb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ delay stage
-XMPS2 enb_late en_early vh vh sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ drives the wide pull-down
+XMPS2 enb_late en_early vh vh sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ rise slow enough to keep the kick on enbuf small
 XMNS2 enb_late en_early VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the output stage
 XMPE enbuf enb_late vh vh sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u      $ precharges the switch gate
-XMNE enbuf enb_late VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ sinks the gate charge quickly
+XMNE enbuf enb_late VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ sinks the gate charge, narrow for a small kick on enbuf
 
 * BOOST CAPACITOR
-XCB bt bb cap_cmim w=27u l=27u                                                                 $ 1.09 pF, boost of about 0.9 vh
-Cwire_bb bb VSS 15f                                                                            $ bottom plate and routing to substrate
+XCB bt bb cap_cmim w=30u l=30u                                                                 $ 1.35 pF, boost of about 0.92 vh
 XCBB bb VSS cap_cmim w=8u l=8u                                                                 $ 96 fF, holds the bottom plate while the gate takes charge
 XMN1 bb rst VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u          $ resets the plate in about 150 ps
 XMP1 vh g bt bt sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u              $ refills the top plate within the hold phase

@@ -94,23 +94,23 @@ model/sika_track.sv has the pins of spice/sika_track.spice, real for the analog 
 | GBW, BETA | gain-bandwidth and feedback factor in hold | the loop bench's crossover, the noise bench's beta |
 | RON | input switch at VCM | the Ron part of the switch's block bench |
 | TRIM_STEP | output-referred trim step | a trim sweep over codes 0, 8 ... 56, 63 in the static hold fixture (benches/model/trim.sp), scaled from the fixture's feedback factor of 1/2 to beta |
-| OFFSET | held output at code 32, normal mode, zero input | the transistor record's hold at edge 2 (code 32, in calibration), less the half step that CAL adds |
-| T_PH1, T_FIT | sampling instant | PH1's fall in the transistor record, and the rest fitted from the phase of its held samples, with the track network's lag added back |
+| OFFSET | held output at code 32, normal mode, zero input | a hold of a zero input in calibration at code 32 with no search (benches/offset32.sp), less the half step that CAL adds |
+| T_PH1, T_FIT | sampling instant | the sampling network alone (benches/model/sampling.sp): the 50 ohm source, the input switches and the sampler with VCMI at the noise bench's operating point, a 5.3125 MHz sine, and the top plates left floating after PH1 while the bottom plates follow the input. T_PH1 is PH1's fall there, and T_FIT the rest of the delay that the sampled charge shows, with the track network's lag added back |
 | NOISE | held-sample noise | the noise bench's deck run at the corner's own temperature (27 C at tt, not the 105 C of the noise row) |
 
-The model bench (tcl/model.tcl, a command bench of signoff/sika_track.toml) runs these block decks on the corner's netlists, runs the sine bench's deck with its record cut from 64 held samples to 16 (edges 10 to 25 after the release of reset, for CI's time), runs the model with sika_cal in Icarus on the same input and timing, and prints error_mv, the largest difference of the 16 held samples, with every parameter beside it. OFFSET comes from the same transistor run that the model is compared with, not from a block run of its own, and the comparison covers the held value only: the model's settling is an exponential at the loop's crossover, with no slewing. `make model-spectrum` runs the model over 1024 coherent samples at each corner with the parameters of a sign-off run and writes SFDR and SNDR to doc/model_spectrum.txt.
+The model bench (tcl/model.tcl, a command bench of signoff/sika_track.toml) runs these block decks on the corner's netlists, runs the sine bench's deck with its record cut from 64 held samples to 16 (edges 10 to 25 after the release of reset, for CI's time), runs the model with sika_cal in Icarus on the same input and timing, and prints error_mv, the largest difference of the 16 held samples, with every parameter beside it. No parameter is taken from the record that the model is compared with. The sampled charge of each cycle of the sampling network is read from the floating top plates, whose difference follows the bottom plates' by a fixed share (Cs over Cs and the top-plate load) from the sampling instant on, so one fit over every cycle gives that share and each cycle's sample. The comparison covers the held value only: the model's settling is an exponential at the loop's crossover, with no slewing. `make model-spectrum` runs the model over 1024 coherent samples at each corner with the parameters of a sign-off run and writes SFDR and SNDR to doc/model_spectrum.txt.
 
 ## Building and testing
 
-The project needs these tools on the machine: ngspice 45 with the OSDI models of the kit, Icarus Verilog 13 with ngspice's ivlng library for d_cosim, Magic 8.3 for the drawn OTA, Yosys 0.69 and OpenROAD with the kit's stock OpenROAD flow under FLOW_HOME (platform ihp-sg13g2) for the logic, the IHP SG13G2 kit under PDK_ROOT, Tcl 8.6 with tcllib and tcltest, and the sign-off command `signoff`. The plots need Debian's gnuplot-nox, which the targets that draw them install. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every check that failed stands in signoff/pending.
+The project needs these tools on the machine: ngspice 45 with the OSDI models of the kit, Icarus Verilog 13 with ngspice's ivlng library for d_cosim, Magic 8.3 for the drawn cells, Yosys 0.69 and OpenROAD with the kit's stock OpenROAD flow under FLOW_HOME (platform ihp-sg13g2) for the logic, the IHP SG13G2 kit under PDK_ROOT, Tcl 8.6 with tcllib and tcltest, and the sign-off command `signoff`. The plots need Debian's gnuplot-nox, which the targets that draw them install. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every check that failed stands in signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make sim` | builds the logic and runs the sine at typical, printing gain and SFDR |
-| `make test` | runs the tcltest cases of the measurements, builds the logic, the OTA's layout and its netlist, then `signoff run` whole on each configuration in signoff/ |
-| `make layout` | draws the OTA with Magic from the kit's device generators (layout/sika_ota.tcl) into build/layout/sika_ota.gds |
-| `make extract` | the layout's netlist from `signoff extract`, with each device's fingers merged back into one device (tcl/merge_fingers.tcl), which the benches simulate |
-| `make layout_png` | redraws doc/sika_ota_layout.png from the built layout with KLayout (layout/png.py) |
+| `make sim` | builds the logic and the drawn cells' netlists and runs the sine at typical, printing gain and SFDR |
+| `make test` | runs the tcltest cases of the measurements, builds the logic, the drawn cells' layouts and netlists, then `signoff run` whole on each configuration in signoff/ |
+| `make layout` | draws sika_ota, sika_sampler and sika_bootswitch with Magic from the kit's device generators (layout/CELL.tcl) into build/layout/CELL.gds |
+| `make extract` | each layout's netlist from `signoff extract`, with each device's fingers merged back into one device (tcl/merge_fingers.tcl), which the benches simulate |
+| `make layout_png` | redraws doc/CELL_layout.png of each drawn cell from its built layout with KLayout (layout/png.py) |
 | `make comparator` | the comparator's block bench at ss_cold, printing its integration time |
 | `make block CELL=sika_ota CORNER=ss_hot` | a block bench, or a full-circuit bench such as calibrate, at one corner or crossing, on the schematics |
 | `make crossings` | every block bench and calibrate at the four crossings of doc/crossings.md |
@@ -122,41 +122,52 @@ The project needs these tools on the machine: ngspice 45 with the OSDI models of
 | `make area` | the drawn OTA's area and the other blocks' estimated from their devices, into doc/area.txt |
 | `make plots RUN=build/signoff/sika_track` | the datasheet's PNGs from the data of a sign-off run (tcl/plot_data.tcl, doc/plots/*.gp) |
 | `make datasheet RUN=build/signoff/sika_track` | the datasheet's tables of figures from a sign-off run (tcl/corner_table.tcl) |
+| `make run-time RUN=build/signoff/sika_track` | each bench's runs of a sign-off run, summed as the run-time table below counts them (tcl/run_time.tcl) |
 
 .ci/run installs the Debian packages it uses, runs `make test` with an empty HOME, prints signoff/pending and fails on SIGNOFF FAIL or ERROR.
 
-## The drawn OTA
+## The drawn cells
 
-sika_ota is drawn by layout/sika_ota.tcl and signed off alone by signoff/sika_ota.toml: zero DRC errors in the kit's deck, an LVS match, and the hold loop's phase margin on the extracted netlist at every corner. The input pair is common centroid (ABBA over BAAB, with dummies) in its own guard ring, the matched sinks, cascodes, top devices and booster pairs are interdigitated, and every well and substrate region is tied. signoff/sika_track.toml names the same layout, so every full-circuit bench simulates the extracted OTA while the other blocks stay schematics.
+Three cells are drawn, each by a short Magic script from the kit's device generators, and each is signed off alone by a configuration of kind analog with one row on that cell: zero DRC errors in the kit's deck, an LVS match, and the row at every corner on the extracted netlist. signoff/sika_track.toml names the same layouts, so every full-circuit bench simulates the three extracted cells while the comparator, the trim DAC and the clock generator stay schematics. Wiring between the cells is not drawn, and the top level keeps its wire estimates for it.
 
-Magic extracts each finger as a device of its own, which made the full-circuit transients 1.5 times slower than with the schematic OTA (140 s against 92 s of CPU for the first 300 ns of the step bench at ss_hot). `make extract` merges fingers that share every terminal and the length back into one device, with widths and junctions summed and every extracted capacitor kept, and both configurations simulate that netlist (110 s for the same run). signoff matches it against the schematic and checks that it holds Magic's capacitance.
+| cell | script | configuration and its row | what the drawing keeps |
+|---|---|---|---|
+| sika_ota | layout/sika_ota.tcl | signoff/sika_ota.toml: hold-loop phase margin at least 50 degrees | input pair common centroid (ABBA over BAAB, with dummies) in its own guard ring, the matched sinks, cascodes, top devices and booster pairs interdigitated, every well and substrate region tied |
+| sika_sampler | layout/sika_sampler.tcl | signoff/sika_sampler.toml: top-plate capacitance to everything but its own capacitor at most 25 fF per side | P and N halves mirror-symmetric about the centre line, the three PH1 switches in one strip between the capacitors' top-plate tabs, no clock beside a top plate, the PH1C switches at the bottom plates |
+| sika_bootswitch | layout/sika_bootswitch.tcl | signoff/sika_bootswitch.toml: ron_spread at most 10 ohm with EN at 20 and at 40 MHz | one cell, placed four times at the top level; g and bt short, the switch's drain on the narrow side, the EN track kept apart from the delay stages |
+
+Magic extracts each finger as a device of its own, which made the full-circuit transients 1.5 times slower than with the schematic OTA (140 s against 92 s of CPU for the first 300 ns of the step bench at ss_hot). `make extract` merges fingers that share every terminal and the length back into one device, with widths and junctions summed and every extracted capacitor kept, and every configuration simulates that netlist (110 s for the same run). signoff matches it against the schematic and checks that it holds Magic's capacitance.
 
 ![sika_ota layout](doc/sika_ota_layout.png)
 
-The picture is drawn by `make layout_png` from the layout that `make layout` builds.
+![sika_sampler layout](doc/sika_sampler_layout.png)
+
+![sika_bootswitch layout](doc/sika_bootswitch_layout.png)
+
+The pictures are drawn by `make layout_png` from the layouts that `make layout` builds.
 
 ## Checks the project does not write itself
 
 These are made by `signoff` alone, and the project writes no second script for them.
 
-- DRC of the drawn OTA runs the kit's main KLayout deck and its maximal deck. The deck's front-end rules include LU.b (every part of an N+ area outside a well within 20 um of a substrate tie), and its back-end rules hold the wide-line spacing rules of Metal1 to Metal5 and TopMetal2, so neither is measured again here.
-- LVS of the drawn OTA (Magic's extraction against spice/sika_ota.spice, matched by netgen), the extraction and the check that the merged netlist matches the schematic.
+- DRC of each drawn cell runs the kit's main KLayout deck and its maximal deck. The deck's front-end rules include LU.b (every part of an N+ area outside a well within 20 um of a substrate tie), and its back-end rules hold the wide-line spacing rules of Metal1 to Metal5 and TopMetal2, so neither is measured again here.
+- LVS of each drawn cell (Magic's extraction against its schematic in spice/, matched by netgen), the extraction and the check that the merged netlist matches the schematic.
 - The comparison of signoff/*.limits.toml with the locked copies, and of the generated noise lists in benches/noise/ with a fresh build.
-- The planted faults: a patch applied to a copy of the project, whose row or check must then fail. There are four: the NMOS booster's inputs swapped in the OTA (noise row), the substrate ties left out of the OTA's drawing (DRC), the comparator's inputs swapped at the top level (agreement row, which the model's own comparator does not follow), and sika_cal keeping the trial bit on the opposite decision (logic bench).
+- The planted faults: a patch applied to a copy of the project, whose row or check must then fail. There are five: the NMOS booster's inputs swapped in the OTA (noise row), the substrate ties left out of the OTA's drawing (DRC), the two top-plate labels exchanged in the sampler's drawing (LVS), the comparator's inputs swapped at the top level (agreement row, which the model's own comparator does not follow), and sika_cal keeping the trial bit on the opposite decision (logic bench).
 
 ## Files
 
 | folder | contents |
 |---|---|
 | spice/ | one SPICE subcircuit a cell, and sika_track.spice, the top level |
-| layout/ | the Magic script that draws sika_ota, and the picture's script |
+| layout/ | the Magic scripts that draw sika_ota, sika_sampler and sika_bootswitch, and the pictures' script |
 | rtl/ | sika_cal.sv, the d_cosim wrapper with its bridges and output buffers, and the logic's bench and reset test |
 | model/ | the real-number model and its sine bench |
 | flow/ | the stock OpenROAD flow's configuration, SDC and hooks for sika_cal |
 | benches/ | the full-circuit ngspice decks, block benches in benches/block/, and the model's trim sweep in benches/model/ |
 | tcl/ | the measurements (coherent SFDR and SNDR, sine fit, settling, droop, device stress, pulse and edge counts), the benches' post script, the model, logic and flow benches, the block and crossing runners, the finger merge, and the datasheet's generators |
 | tests/ | tcltest cases, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | the two configurations, the project's copies of the locked limits, and the pending list |
+| signoff/ | the configurations, the project's copies of the locked limits, the drawn cells' own limits, and the pending list |
 | doc/ | the datasheet with its plots and results files, the design review, the crossings, block notes and the notes on design failures |
 
 ## Run time
