@@ -6,6 +6,9 @@ sika_track calibrate: reset, offset search, READY and two held samples of a zero
 * where the clock generator's NaN otherwise stops it. It leaks 0.4 pA from
 * a top plate, far below the droop that is measured.
 .options method=gear reltol=1e-4 gshunt=1e-12
+* KLU factors the matrix of the extracted cells in a seventh of the
+* default solver's time
+.options klu
 
 * CALIBRATION LOGIC
 xlogic clk rst_n cmp trim0 trim1 trim2 trim3 trim4 trim5 cal ready vdd 0 sika_cal_cosim

@@ -5,6 +5,9 @@ sika_track startup: supply and IBIAS ramp from zero, then reset is held 2 us and
 * where the clock generator's NaN otherwise stops it. It leaks 0.4 pA from
 * a top plate, far below the droop that is measured.
 .options method=gear reltol=1e-4 gshunt=1e-12
+* KLU factors the matrix of the extracted cells in a seventh of the
+* default solver's time
+.options klu
 
 * SUPPLY AND REFERENCES
 * Every node starts at zero and the supply is up at 100 ns

@@ -13,6 +13,7 @@ namespace eval corner_table {
         sine      gain               ""           "gain, held over source amplitude"        ""
         sine      sfdr_dbc           ""           "SFDR, 9.0625 MHz, 0.8 Vpp, 64 samples"   dBc
         step      settle_ns          ""           "settling to 0.1% of a 0.4 V step"        ns
+        step      drift_mv_per_us    ""           "drift of the stretched hold after settling" mV/us
         calibrate ready_cycles       ""           "READY after the release of reset"        cycles
         calibrate idd_ma             ""           "supply current after calibration"        mA
         droop     droop_mv_per_us    _temp_105    "droop of a held sample at 105 C"         mV/us
@@ -36,7 +37,7 @@ namespace eval corner_table {
         model     trim_above_mv      ""           "trim range, code 0 above code 32"        mV
         model     trim_below_mv      ""           "trim range, code 63 below code 32"       mV
         model     injection_offset_mv ""          "offset at code 32, no mismatch"          mV
-        model     sampling_delay_ns  ""           "sampling instant after CLK rises"        ns
+        model     sampling_delay_ns  ""           "delay of the sampled input after CLK rises" ns
         model     error_mv           ""           "model against transistors, 16 samples"   mV
     }
 }

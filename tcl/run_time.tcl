@@ -7,14 +7,17 @@
 
 namespace eval run_time {}
 
-# Modification times of every file under a folder
+# Modification times of every file under a folder. A link counts with its
+# own time, not its target's, because signoff links the compiled logic
+# into each run folder.
 proc run_time::file_times {folder} {
     set times {}
     foreach entry [glob -nocomplain -directory $folder *] {
-        if {[file type $entry] eq "directory"} {
+        file lstat $entry status
+        if {$status(type) eq "directory"} {
             lappend times {*}[file_times $entry]
-        } elseif {[file isfile $entry]} {
-            lappend times [file mtime $entry]
+        } else {
+            lappend times $status(mtime)
         }
     }
     return $times

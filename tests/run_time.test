@@ -37,6 +37,18 @@ test nested-files {files in a run's subfolders count, as the model bench writes 
     run_time::summary $root
 } -result {250 s over 1 runs: model 250}
 
+test link-own-time {a link counts with its own time, not its target's} -body {
+    set root [lay_out [file join [temporaryDirectory] run_link] [list \
+        calibrate/tt [list [expr {$base + 100}] [expr {$base + 180}]]]]
+    set target [file join [temporaryDirectory] run_link_target]
+    close [open $target w]
+    file mtime $target $base
+    set link [file join $root spec calibrate tt cosim]
+    file link -symbolic $link $target
+    exec touch -h -d @[expr {$base + 100}] $link
+    run_time::benches $root
+} -result {{calibrate 1 80}}
+
 test empty-run {a run folder with no file fails} -body {
     set root [file join [temporaryDirectory] run_empty]
     file delete -force $root
@@ -48,7 +60,7 @@ test no-spec {a folder without bench runs fails} -body {
     run_time::benches [file join [temporaryDirectory] no_such_run]
 } -returnCodes error -match glob -result {*no folder of bench runs*}
 
-foreach name {run_sums run_nested run_empty} {
+foreach name {run_sums run_nested run_empty run_link run_link_target} {
     file delete -force [file join [temporaryDirectory] $name]
 }
 cleanupTests

@@ -3,6 +3,9 @@ sika_track sampling instant: source, input switch and sampler with the top plate
 .include $ROOT/spice/sika_bootswitch.spice
 .include $ROOT/spice/sika_sampler.spice
 .options method=gear reltol=1e-4 gshunt=1e-12
+* KLU factors the matrix of the extracted cells in a seventh of the
+* default solver's time
+.options klu
 
 * SUPPLY AND REFERENCES
 * The model bench sets VCMI to the level that the OTA's diode gives at the

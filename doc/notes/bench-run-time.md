@@ -14,7 +14,9 @@ The bench runs of the CI run of commit ecaa4dd summed to 10 247 s, and every fur
 - step is bounded at 0.2 ns and stress at 0.5 ns.
 - stress keeps trtol at 1 with `.options trtol=1`. With the default of 7 the largest turn-on spike of XMNE in an input switch read 0.9806 of the supply at ss_cold against 0.9883 before, because the coarser steps cut its peak, and with trtol at 1 it read 0.9869.
 - stress shifts its sine by the 450 ns that its start moved, so every clock edge meets the same input as before.
-- calibrate and startup keep the logic and are bounded at 1 ns instead of 0.5 ns. sine keeps its 0.5 ns bound, because 1 ns moved its SFDR at ss_hot by 0.86 dB, close to the 1 dB allowed.
+- calibrate, sine and startup keep the logic and are bounded at 1 ns instead of 0.5 ns. At ss_hot the sine's SFDR moved by 0.86 dB with it, within the 1 dB allowed.
+- Starting calibrate's clock at 50 ns instead of 125 ns was tried and dropped. Three seeds and the nominal run at ss_hot gave the same figures to 0.0001 mV, but the runs took 463 s against 465 s, because the quiet track before the first edge costs almost nothing.
+- Every transient deck selects KLU (`.options klu`). With three cells extracted, a calibrate run at ss_hot spent 23 of its 90 s factoring the matrix with the default solver and 3.3 s with KLU, and took 66 s in all, with nearly the same time points (11 011 against 11 029) and the same figures (offset_mv -0.695543, code 32). .noise stays on the default solver, which KLU breaks.
 - `.options xtrtol=7`, which keeps trtol at 7 beside the logic, was tried on calibrate, sine and startup and dropped. calibrate ran a quarter faster with the same figures at tt and ss_cold, but sine and startup at ss_hot both stopped with "Timestep too small ... trouble with node vcm" (at 256 ns and 1.76 us), so the option does not complete every run.
 
 ## Checks
@@ -34,7 +36,9 @@ Each change was run at the worst corner of each figure it can move, in clones of
 | calibrate, tt, 1 ns bound | offset_mv, offset_before_mv | 0.12126, -0.11357 | 0.12122, -0.11464 | 122 s, 80 s |
 | calibrate, ss_cold, 1 ns bound | offset_mv, offset_before_mv | -0.28653, -0.03116 | -0.28653, -0.03671 | 132 s, 88 s |
 | startup, ss_hot, 1 ns bound | cm_error_mv, offset_mv | 10.3499, 0.13635 | 10.3306, 0.13646 | 312 s after |
-| sine, ss_hot, 1 ns bound (not kept) | sfdr_dbc, gain | 77.73, 0.99839 | 78.59, 0.99835 | 462 s after |
+| sine, ss_hot, 1 ns bound | sfdr_dbc, gain | 77.73, 0.99839 | 78.59, 0.99835 | 462 s after |
+
+With all three drawn cells extracted, KLU left the step bench at ss_hot at 16.365 ns (16 s against 25 s) and the stress bench at ss_cold at 0.9695 against 0.9696 (112 s against 155 s).
 
 Every figure moved by less than the tolerance set for it (0.1 ns of settling, 0.002 of the stress ratio, 0.05 mV of offset, 1 dB of SFDR), except settling against the value at 200 ns at ss_cold, which moved by 0.58 ns. That figure is no longer the row's. The held value there drifts by 0.34 mV between 20 and 200 ns of the stretched hold, 85% of the 0.4 mV band, so a drift that differs by 0.02 mV between two runs moves the band crossing by half a nanosecond. The note "Step settling against a drifting final value" gives the cause and the reference that the row now uses. Against that reference the two runs agree within 0.09 ns at both slow corners.
 
