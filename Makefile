@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all rtl sim test tcltest signoff noise_groups build_noise_groups comparator block crossings layout extract layout_png model-spectrum logic flow supply-split area ph1d-sweep plots datasheet run-time clean
+.PHONY: all rtl sim test tcltest signoff noise_groups build_noise_groups comparator block crossings layout extract layout_png model-spectrum logic flow supply-split area ph1d-sweep plots datasheet run-time trim-coverage clean
 
 all: rtl
 
@@ -96,6 +96,12 @@ supply-split: rtl extract
 
 area: layout
 	tclsh tcl/area_estimate.tcl build/area doc/area.txt
+
+# TRIM COVERAGE
+# The offset before calibration against the trim range of the same mismatch
+# draws, 100 samples at tt and ff_cold, three runs at a time
+trim-coverage: extract
+	tclsh tcl/trim_coverage.tcl build/trim_coverage doc/trim_coverage.txt
 
 # MODEL
 # The model over 1024 coherent samples at each corner, with the parameters

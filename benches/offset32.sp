@@ -5,7 +5,14 @@ sika_track offset32: holds of a zero input in calibration at codes 32, 0 and 63
 * calibrate bench's logic imposes. At the default of 7, one run in eight
 * stopped with a time step too small 2 ns into a track phase.
 .options method=gear reltol=1e-4 gshunt=1e-12 trtol=1
+* KLU factors the matrix of the extracted cells in a seventh of the
+* default solver's time
+.options klu
+* The outputs start at VCM, as in the calibrate bench. Some mismatch
+* samples at ss_cold found no operating point until the folding nodes and
+* CMFB were started near their levels as well.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+.nodeset v(xdut.trimp)=0.25 v(xdut.trimn)=0.25 v(xdut.cmfb)={vdd-0.5}
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}

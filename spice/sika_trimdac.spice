@@ -2,18 +2,20 @@
 
 * REFERENCE
 * The amplifier's bias sinks IREF, so the unit tracks the input pair's current
-xref IREF IREF VDD VDD sg13_lv_pmos w=5u l=4u ng=10 as=0.85p ad=0.95p ps=13.4u pd=11.9u    ; ten units, unit current a tenth of IREF
+xref IREF IREF VDD VDD sg13_lv_pmos w=4.8u l=4u ng=6 as=1.088p ad=0.816p ps=9.12u pd=6.84u    ; six units, unit current a sixth of IREF
 
 * UNIT SOURCES
 * Each bit's 2^k units are fingers of one device with the unit's W and L,
-* 0.5 um by 4 um, for 1.6% current mismatch a unit
-xsrc0 tail0 IREF VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; one unit
-xsrc1 tail1 IREF VDD VDD sg13_lv_pmos w=1u l=4u ng=2 as=0.17p ad=0.19p ps=1.68u pd=1.76u         ; two units
-xsrc2 tail2 IREF VDD VDD sg13_lv_pmos w=2u l=4u ng=4 as=0.36p ad=0.38p ps=3.44u pd=3.52u         ; four units
-xsrc3 tail3 IREF VDD VDD sg13_lv_pmos w=4u l=4u ng=8 as=0.74p ad=0.76p ps=6.96u pd=7.04u         ; eight units
-xsrc4 tail4 IREF VDD VDD sg13_lv_pmos w=8u l=4u ng=16 as=1.5p ad=1.52p ps=14u pd=14.1u           ; sixteen units
-xsrc5 tail5 IREF VDD VDD sg13_lv_pmos w=16u l=4u ng=32 as=3.02p ad=3.04p ps=28.1u pd=28.2u       ; thirty-two units
-xsrchalf tailhalf IREF VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half a unit by twice the length
+* 0.8 um by 4 um, for 1.3% current mismatch a unit. A sixth of IREF a unit
+* puts the smaller side of the range above 5 sigma of the offset before
+* calibration at ff_cold, and keeps the step within 1 mV at ss_hot.
+xsrc0 tail0 IREF VDD VDD sg13_lv_pmos w=0.8u l=4u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u       ; one unit
+xsrc1 tail1 IREF VDD VDD sg13_lv_pmos w=1.6u l=4u ng=2 as=0.544p ad=0.272p ps=4.56u pd=2.28u       ; two units
+xsrc2 tail2 IREF VDD VDD sg13_lv_pmos w=3.2u l=4u ng=4 as=0.816p ad=0.544p ps=6.84u pd=4.56u       ; four units
+xsrc3 tail3 IREF VDD VDD sg13_lv_pmos w=6.4u l=4u ng=8 as=1.36p ad=1.088p ps=11.4u pd=9.12u        ; eight units
+xsrc4 tail4 IREF VDD VDD sg13_lv_pmos w=12.8u l=4u ng=16 as=2.448p ad=2.176p ps=20.52u pd=18.24u   ; sixteen units
+xsrc5 tail5 IREF VDD VDD sg13_lv_pmos w=25.6u l=4u ng=32 as=4.624p ad=4.352p ps=38.76u pd=36.48u   ; thirty-two units
+xsrchalf tailhalf IREF VDD VDD sg13_lv_pmos w=0.8u l=8u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; half a unit by twice the length
 
 * BIT COMPLEMENTS
 xinv0p trim0b TRIM0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u    ; drives two small gates
@@ -33,19 +35,20 @@ xinvcaln calb CAL VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u p
 
 * STEERING
 * A set bit sends its units to OUTN, which lowers the held OUTP-OUTN.
-* Switches are small because each carries at most 13 uA into a low node.
+* A switch's source is its tail, which rises until the switch carries the
+* bit's current, and the units' headroom is what is left above it.
 xsw0p OUTP TRIM0 tail0 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; off when the bit is set
 xsw0n OUTN trim0b tail0 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; on when the bit is set
 xsw1p OUTP TRIM1 tail1 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; as xsw0p, the current is still small
 xsw1n OUTN trim1b tail1 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; as xsw0n
 xsw2p OUTP TRIM2 tail2 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; as xsw0p, the current is still small
 xsw2n OUTN trim2b tail2 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; as xsw0n
-xsw3p OUTP TRIM3 tail3 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; as xsw0p, the current is still small
-xsw3n OUTN trim3b tail3 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; as xsw0n
-xsw4p OUTP TRIM4 tail4 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; wider for the larger current
-xsw4n OUTN trim4b tail4 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; matched to xsw4p
-xsw5p OUTP TRIM5 tail5 VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; twice xsw4p for twice the current
-xsw5n OUTN trim5b tail5 VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; matched to xsw5p
+xsw3p OUTP TRIM3 tail3 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; four units a um, as bits 4 and 5
+xsw3n OUTN trim3b tail3 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; matched to xsw3p
+xsw4p OUTP TRIM4 tail4 VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; four units a um
+xsw4n OUTN trim4b tail4 VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; matched to xsw4p
+xsw5p OUTP TRIM5 tail5 VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u    ; four units a um, drain shared in the middle
+xsw5n OUTN trim5b tail5 VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u    ; matched to xsw5p
 
 * HALF-STEP UNIT
 * In calibration the half unit raises OUTP-OUTN, so the one-sided residue

@@ -10,7 +10,7 @@ The bench runs of the CI run of commit ecaa4dd summed to 10 247 s, and every fur
 
 ## Changes
 
-- step, stress and droop drive CAL low and the trim code at 32 from fixed levels, with the clock generator's latch started in normal mode and the outputs given a .nodeset at VCM, so the operating point converges on its own and no logic runs. The search reaches 31 or 32 without mismatch at the four corners, so the held value differs from a calibrated one by at most a step (0.55 mV), which moves neither a settling time (judged against the hold's own final value), a droop slope nor a device voltage. Their stimulus starts after two ordinary cycles, at 125 ns instead of 575 ns.
+- step, stress and droop drive CAL low and the trim code at 32 from fixed levels, with the clock generator's latch started in normal mode and the outputs given a .nodeset at VCM, so the operating point converges on its own and no logic runs. The search reaches 31 or 32 without mismatch at the four corners, so the held value differs from a calibrated one by at most a step (0.95 mV at ss_hot), which moves neither a settling time (judged against the hold's own final value), a droop slope nor a device voltage. Their stimulus starts after two ordinary cycles, at 125 ns instead of 575 ns.
 - step is bounded at 0.2 ns and stress at 0.5 ns.
 - stress keeps trtol at 1 with `.options trtol=1`. With the default of 7 the largest turn-on spike of XMNE in an input switch read 0.9806 of the supply at ss_cold against 0.9883 before, because the coarser steps cut its peak, and with trtol at 1 it read 0.9869.
 - stress shifts its sine by the 450 ns that its start moved, so every clock edge meets the same input as before.
