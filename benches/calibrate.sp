@@ -14,8 +14,11 @@ sika_track calibrate: reset, offset search, READY and two held samples of a zero
 xlogic clk rst_n cmp trim0 trim1 trim2 trim3 trim4 trim5 cal ready vdd 0 sika_cal_cosim
 
 * With the drawn OTA the operating point of some mismatch samples at
-* ss_cold fails from zero, and starts from the outputs at VCM.
+* ss_cold fails from zero, and starts from the outputs at VCM. The folding
+* nodes and CMFB start near their levels too, which the code-32 hold bench
+* needed at ss_cold.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+.nodeset v(xdut.trimp)=0.25 v(xdut.trimn)=0.25 v(xdut.cmfb)={vdd-0.5}
 
 * STIMULUS
 * CLK stays low through a short reset and the clock generator's mode latch
