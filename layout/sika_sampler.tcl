@@ -7,23 +7,7 @@ set gds_file build/layout/sika_sampler.gds
 set ports {BOTP BOTN TOPP TOPN OUTP OUTN VCM VCMI PH1 PH1B PH1C VDD VSS}
 
 # GEOMETRY
-proc snap {value} {format %.3f [expr {round($value * 200.0) / 200.0}]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
-        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc via {level x y} {
-    set x [snap $x]
-    set y [snap $y]
-    box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
-    # the kit's via procedures read the box in internal units
-    units internal
-    if {$level == 1} {sg13g2::via1_draw horz} else {sg13g2::via${level}_draw}
-    units microns
-}
+source layout/geometry.tcl
 
 # vias from M2 up to metal (level + 1), with pads for the minimum areas
 proc stack {x y level} {
@@ -48,11 +32,6 @@ proc wire {layer width points} {
         rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
             [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
     }
-}
-
-proc place {cell x y} {
-    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    getcell $cell child 0 0 parent [snap $x]um [snap $y]um
 }
 
 # DEVICES
