@@ -301,3 +301,43 @@ estimates only.
      - The ron_spread row of signoff/sika_bootswitch.toml at both rates
        and every corner on the extracted cell, and the stress row of
        signoff/sika_track.toml, in the CI run named in the README.
+
+Findings of the drawing work
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - The step bench judged settling against the value at the end of a
+       200 ns hold, which drifts by 0.34 mV at ss_cold. The leak PMOS of the
+       OTA's CMFB DC path conduct far more when an output sits at full
+       scale above CMFB and move the held common mode, which the OTA turns
+       into a differential drift of about 1 mV/us.
+     - method, and a circuit fault left for the OTA's revision
+     - Settling is judged against the drift's line through 40 to 100 ns of
+       the hold, and the drift is printed beside it. The circuit fault
+       stands in signoff/pending.
+     - step at every corner (settle_ns, settle_end_ns, drift_mv_per_us).
+   * - W2
+     - The larger trim DAC takes about 11 uA more from each folding node,
+       which the CMFB replica does not follow, so the held common mode 2 us
+       after a cold start moved from 10.3 to 18.7 mV at ss_hot against the
+       20 mV row.
+     - risk to startup
+     - None yet. The replica's current is to be recentred with the OTA's
+       revision.
+     - startup at every corner.
+   * - W3
+     - The booster fault (inputs swapped) raised the noise to only
+       242 uV at ff_cold, under the 250 uV row that was to catch it.
+     - planted fault not caught
+     - The fault names the hold-loop margin row, which reads about -263
+       degrees with it.
+     - signoff/sika_track.toml's faults.

@@ -22,3 +22,14 @@ The step post fits a line to the stretched hold from 40 to 100 ns, after the loo
 | ff_cold | 11.770 | 11.771 | 0.004 | 0.001 |
 
 These are the reworked step bench (code 32 from fixed levels, 0.2 ns step bound) on the extracted OTA with the other cells as schematics, in a clone of commit ecaa4dd with this change, on 2026-12-25. At ss_hot settling against the line reads 0.4 ns later, because the ringing near 14 ns is judged against a reference that no longer sits 0.13 mV off, and ss_hot becomes the worst corner.
+
+With the sampler and the bootstrapped switches extracted as well (the CI run of commit b3116ba):
+
+| corner | settle_ns, against the drift line | settle_end_ns, against the value at 200 ns | drift_mv_per_us | drift_to_end_mv |
+|---|---|---|---|---|
+| tt | 14.909 | 14.936 | 0.010 | 0.006 |
+| ss_cold | 12.855 | 15.470 | 1.018 | 0.305 |
+| ss_hot | 16.365 | 16.088 | 0.586 | 0.108 |
+| ff_cold | 12.617 | 12.617 | 0.007 | 0.000 |
+
+Settling at tt grew from 12.1 to 14.9 ns with the drawn switches, still 5 ns inside the row.
