@@ -44,39 +44,40 @@ sika_cal (rtl/sika_cal.sv) has the pins clk, rst_n, cmp, trim[5:0], cal and read
 
 ## Characteristics
 
-The figures come from the sign-off run named in the README as the CI run of commit 309e170 (2026-12-24, build/signoff/sika_track of a clean clone), which the later CI run of commit 3da011c repeated with every row's figure the same, at the four corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives), ss_hot (ss, 1.08 V, 105 C, wcs) and ff_cold (ff, 1.32 V, -40 C, bcs). Rows at 105 C were run at tt, ss_hot and ff_cold. Every full-circuit figure simulates the OTA extracted from its drawn layout, with the other blocks as schematics and the logic running through d_cosim, and without mismatch. The model bench's figures are block runs on the same netlists at the same corner. min and max name their corner, and typ is tt. The noise is an estimate from .noise in hold plus the sampled kT/C, because ngspice has no periodic noise analysis.
+The figures come from the sign-off run named in the README as the CI run of commit 06b90b6 (2026-12-25, build/signoff/sika_track of a clean clone), at the four corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives), ss_hot (ss, 1.08 V, 105 C, wcs) and ff_cold (ff, 1.32 V, -40 C, bcs). Rows at 105 C were run at tt, ss_hot and ff_cold. Every full-circuit figure simulates the OTA, the sampler and the four bootstrapped switches extracted from their drawn layouts, with the other blocks as schematics and, where the bench runs the search, the logic through d_cosim, and without mismatch. The model bench's figures are block runs on the same netlists at the same corner. min and max name their corner, and typ is tt. The noise is an estimate from .noise in hold plus the sampled kT/C, because ngspice has no periodic noise analysis.
 
 <!-- corner_table: characteristics -->
 | parameter | min | typ | max | unit | bench |
 |---|---|---|---|---|---|
-| gain, held over source amplitude | 0.9984 (ss_hot) | 0.9992 | 0.9995 (ff_cold) |  | sine |
-| SFDR, 9.0625 MHz, 0.8 Vpp, 64 samples | 77.73 (ss_hot) | 97.61 | 104.8 (ff_cold) | dBc | sine |
-| settling to 0.1% of a 0.4 V step | 11.7 (ff_cold) | 12.08 | 15.06 (ss_cold) | ns | step |
+| gain, held over source amplitude | 0.9982 (ss_hot) | 0.9991 | 0.9994 (ff_cold) |  | sine |
+| SFDR, 9.0625 MHz, 0.8 Vpp, 64 samples | 81.66 (ss_hot) | 100.5 | 100.5 (tt) | dBc | sine |
+| settling to 0.1% of a 0.4 V step | 12.62 (ff_cold) | 14.91 | 16.36 (ss_hot) | ns | step |
+| drift of the stretched hold after settling | 0.0073 (ff_cold) | 0.01 | 1.018 (ss_cold) | mV/us | step |
 | READY after the release of reset | 9 (tt) | 9 | 9 (ff_cold) | cycles | calibrate |
-| supply current after calibration | 1.008 (ss_cold) | 1.069 | 1.126 (ff_cold) | mA | calibrate |
-| droop of a held sample at 105 C | 0.0088 (ff_cold) | 0.0286 | 1.21 (ss_hot) | mV/us | droop |
-| output noise at 105 C, estimate | 191.9 (ss_hot) | 197.1 | 207.3 (ff_cold) | uV rms | noise |
-| of which hold, from .noise | 163.0 (ss_hot) | 166.1 | 174.6 (ff_cold) | uV rms | noise |
-| of which sampled kT/C | 101.2 (ss_hot) | 106.1 | 111.8 (ff_cold) | uV rms | noise |
-| hold share of the feedback switches | 15.2 (ff_cold) | 15.74 | 17.64 (ss_hot) | uV rms | noise |
-| hold share of the trim DAC | 22.84 (ss_hot) | 24.57 | 26.44 (ff_cold) | uV rms | noise |
-| hold share of the OTA and the rest | 160.4 (ss_hot) | 163.5 | 171.9 (ff_cold) | uV rms | noise |
-| feedback factor in hold | 0.9438 (ff_cold) | 0.946 | 0.9483 (ss_hot) |  | noise |
-| hold-loop phase margin | 74.27 (ff_cold) | 75.92 | 77.89 (ss_cold) | deg | loop |
-| hold-loop crossover | 108.4 (ss_hot) | 143.8 | 190.7 (ff_cold) | MHz | loop |
-| CMFB-loop phase margin | 88.27 (tt) | 88.27 | 88.6 (ss_cold) | deg | loop |
-| OTA DC gain at VCM | 60.34 (ss_hot) | 64.89 | 68.85 (ff_cold) | dB | loop |
-| OTA DC gain at VCM +-0.2 V | 46.7 (ss_hot) | 61.33 | 67.47 (ff_cold) | dB | loop |
-| output common mode 2 us after power-up | 7.817 (ff_cold) | 8.008 | 10.35 (ss_hot) | mV | startup |
-| bootstrapped-switch device stress | 0.9547 (ff_cold) | 0.9555 | 0.9883 (ss_cold) | of VDD | stress |
-| OTA gain-bandwidth in hold | 114.3 (ss_hot) | 151.7 | 200.6 (ff_cold) | MHz | model |
-| input switch Ron at VCM | 16.93 (ff_cold) | 23.02 | 36.03 (ss_hot) | ohm | model |
-| trim step, output-referred | 0.3633 (ss_cold) | 0.4929 | 0.5522 (ss_hot) | mV | model |
-| trim range, code 0 above code 32 | 11.63 (ss_cold) | 15.79 | 17.68 (ss_hot) | mV | model |
-| trim range, code 63 below code 32 | 11.27 (ss_cold) | 15.3 | 17.14 (ss_hot) | mV | model |
-| offset at code 32, no mismatch | -0.4039 (ss_hot) | -0.3653 | -0.2738 (ss_cold) | mV | model |
-| sampling instant after CLK rises | 0.0283 (ff_cold) | 0.0859 | 0.2119 (ss_cold) | ns | model |
-| model against transistors, 16 samples | 0.2262 (ff_cold) | 0.2319 | 0.2513 (ss_cold) | mV | model |
+| supply current after calibration | 1.098 (ss_cold) | 1.177 | 1.258 (ff_cold) | mA | calibrate |
+| droop of a held sample at 105 C | 0.0051 (ff_cold) | 0.023 | 1.072 (ss_hot) | mV/us | droop |
+| output noise at 105 C, estimate | 190.9 (ss_hot) | 196.3 | 206.3 (ff_cold) | uV rms | noise |
+| of which hold, from .noise | 161.9 (ss_hot) | 165.0 | 173.3 (ff_cold) | uV rms | noise |
+| of which sampled kT/C | 101.3 (ss_hot) | 106.2 | 112.0 (ff_cold) | uV rms | noise |
+| hold share of the feedback switches | 15.15 (ff_cold) | 15.75 | 17.66 (ss_hot) | uV rms | noise |
+| hold share of the trim DAC | 28.88 (ss_hot) | 31.01 | 33.31 (ff_cold) | uV rms | noise |
+| hold share of the OTA and the rest | 158.3 (ss_hot) | 161.3 | 169.3 (ff_cold) | uV rms | noise |
+| feedback factor in hold | 0.941 (ff_cold) | 0.9434 | 0.946 (ss_hot) |  | noise |
+| hold-loop phase margin | 73.35 (ff_cold) | 75.17 | 77.4 (ss_cold) | deg | loop |
+| hold-loop crossover | 107.7 (ss_hot) | 142.8 | 189.4 (ff_cold) | MHz | loop |
+| CMFB-loop phase margin | 88.29 (tt) | 88.29 | 88.63 (ss_cold) | deg | loop |
+| OTA DC gain at VCM | 61.17 (ss_hot) | 65.74 | 69.67 (ff_cold) | dB | loop |
+| OTA DC gain at VCM +-0.2 V | 47.46 (ss_hot) | 62.3 | 68.33 (ff_cold) | dB | loop |
+| output common mode 2 us after power-up | 3.495 (ss_cold) | 14.1 | 18.68 (ss_hot) | mV | startup |
+| bootstrapped-switch device stress | 0.9567 (ff_cold) | 0.9575 | 0.9695 (ss_cold) | of VDD | stress |
+| OTA gain-bandwidth in hold | 113.9 (ss_hot) | 151.0 | 199.8 (ff_cold) | MHz | model |
+| input switch Ron at VCM | 15.6 (ff_cold) | 20.69 | 31.78 (ss_hot) | ohm | model |
+| trim step, output-referred | 0.6055 (ss_cold) | 0.8226 | 0.9219 (ss_hot) | mV | model |
+| trim range, code 0 above code 32 | 19.41 (ss_cold) | 26.38 | 29.56 (ss_hot) | mV | model |
+| trim range, code 63 below code 32 | 18.81 (ss_cold) | 25.57 | 28.66 (ss_hot) | mV | model |
+| offset at code 32, no mismatch | -0.679 (ss_hot) | -0.5974 | -0.4595 (ss_cold) | mV | model |
+| delay of the sampled input after CLK rises | 0.0332 (ff_cold) | 0.0883 | 0.2118 (ss_cold) | ns | model |
+| model against transistors, 16 samples | 0.306 (ff_cold) | 0.367 | 0.5284 (ss_hot) | mV | model |
 <!-- end -->
 
 ## Offset and trim
@@ -86,24 +87,26 @@ The offset before calibration is the hold at code 32 in the calibrate bench's se
 <!-- corner_table: offsets -->
 | corner | seeds | before, min to max | before, sigma | after, min to max |
 |---|---|---|---|---|
-| tt | 10 | -6.04 to 3.01 mV | 3.41 mV | -0.50 to 0.65 mV |
-| ss_cold | 10 | -1.96 to 3.71 mV | 1.85 mV | -0.32 to 0.60 mV |
-| ss_hot | 10 | -3.54 to 3.40 mV | 2.35 mV | -0.45 to 0.72 mV |
-| ff_cold | 10 | -7.50 to 3.35 mV | 4.12 mV | -0.25 to 0.57 mV |
+| tt | 10 | -4.43 to 5.65 mV | 2.85 mV | -0.78 to 0.86 mV |
+| ss_cold | 10 | -4.90 to 3.53 mV | 2.89 mV | -0.65 to 0.53 mV |
+| ss_hot | 10 | -4.51 to 4.32 mV | 2.35 mV | -1.11 to 0.34 mV |
+| ff_cold | 10 | -4.09 to 6.61 mV | 3.64 mV | -0.91 to 0.65 mV |
 <!-- end -->
 
 ![offset histogram](offset_histogram.png)
 
-The trim step and range come from the model bench's trim sweep (benches/model/trim.sp, codes 0, 8 ... 56, 63 in a static hold fixture, scaled to the circuit's feedback factor) on the same netlists in the same CI run. Code 0 moves the held output up and code 63 moves it down, so the range corrects an offset before calibration from minus the upward range to plus the downward one. The spread is the ten seeds' sigma at each corner, a small-sample estimate.
+The trim step and range come from the model bench's trim sweep (benches/model/trim.sp, codes 0, 8 ... 56, 63 in a static hold fixture, scaled to the circuit's feedback factor) on the same netlists in the same CI run. Code 0 moves the held output up and code 63 moves it down, so the range corrects an offset before calibration from minus the upward range to plus the downward one. The DAC's unit is a sixth of IREF (0.8 um by 4 um), which makes the step 1.67 times that of the first DAC (doc/notes/trim-coverage.md).
 
-| corner | step, mV per code | code 0 above code 32, mV | code 63 below code 32, mV | offset before, min to max, mV | smaller side of the range over sigma |
+The spread of the offset before calibration comes from a bench of its own, benches/offset32.sp, which holds a zero input in calibration at code 32 with no search and reads codes 0 and 63 on the same draw. `make trim-coverage` ran it over 100 mismatch draws at tt and at ff_cold into doc/trim_coverage.txt (2026-12-25 06:50 to 07:27 UTC, the working tree of commit 5e446c1 with this DAC, three cells extracted), and 30 draws at ss_cold and ss_hot were run the same way by hand. At ss_cold one draw of the 30 found no operating point, so that corner's sigma is from 29 draws.
+
+| corner | step, mV per code | code 0 above code 32, mV | code 63 below code 32, mV | sigma before calibration, mV (draws) | smaller side of the range over sigma |
 |---|---|---|---|---|---|
-| tt | 0.493 | 15.79 | 15.30 | -6.04 to 3.01 | 4.5 |
-| ss_cold | 0.363 | 11.63 | 11.27 | -1.96 to 3.71 | 6.1 |
-| ss_hot | 0.552 | 17.68 | 17.14 | -3.54 to 3.40 | 7.3 |
-| ff_cold | 0.448 | 14.34 | 13.90 | -7.50 to 3.35 | 3.4 |
+| tt | 0.823 | 26.38 | 25.57 | 2.89 (100) | 8.9 |
+| ss_cold | 0.606 | 19.41 | 18.81 | 2.68 (29) | 7.0 |
+| ss_hot | 0.922 | 29.56 | 28.66 | 2.22 (30) | 12.9 |
+| ff_cold | 0.747 | 23.94 | 23.21 | 3.57 (100) | 6.5 |
 
-Every seed lies inside its corner's range, with 6.8 mV to spare at worst (ff_cold, -7.50 mV against 14.34 mV). After calibration the worst offset is 0.72 mV (ss_hot seed 3), 1.3 of that corner's steps and well inside the 4 mV limit. The range is narrowest at ss_cold, where the step is smallest, and the spread widest at ff_cold. There the smaller side of the range is 3.4 sigma, so if the spread were Gaussian about zero, which ten seeds can't show, about one part in 1500 would run past it and the search would stop at code 0 or 63 with the rest of the offset left.
+The smaller side of the range is at least 6.5 sigma at every corner, against 3.4 with the first DAC, and no draw of the 259 lay outside its own range. The step at ss_hot is 0.92 mV, within the 1.0 mV budget. After calibration the worst offset over the ten seeds of each corner is -1.11 mV (ss_hot seed 3), 1.2 of that corner's steps and inside the 4 mV limit. The seeds are new draws against the earlier runs, because signoff numbers the devices of the extracted cells afresh.
 
 ## Noise, supply current and margins
 
@@ -111,24 +114,24 @@ The noise is an estimate, because ngspice has no periodic noise analysis and its
 
 | at 105 C, uV rms | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| total, estimate | 197.1 | 191.9 | 207.3 |
-| hold, from .noise | 166.1 | 163.0 | 174.6 |
-| sampled kT/C | 106.1 | 101.2 | 111.8 |
-| hold share of the feedback switches | 15.7 | 17.6 | 15.2 |
-| hold share of the trim DAC | 24.6 | 22.8 | 26.4 |
-| hold share of the OTA and the rest | 163.5 | 160.4 | 171.9 |
+| total, estimate | 196.3 | 190.9 | 206.3 |
+| hold, from .noise | 165.0 | 161.9 | 173.3 |
+| sampled kT/C | 106.2 | 101.3 | 112.0 |
+| hold share of the feedback switches | 15.7 | 17.7 | 15.2 |
+| hold share of the trim DAC | 31.0 | 28.9 | 33.3 |
+| hold share of the OTA and the rest | 161.3 | 158.3 | 169.3 |
 
-The row (at most 250 uV rms) is met at every corner, and the stretch row (at most 180 uV rms) is missed at all three, by 12 to 27 uV. The group of the OTA and the rest carries most of the hold part, and the kT/C part is set by the 1 pF capacitors. Each share is the hold noise that goes when its group's device noise is turned off, and they add in squares to the hold figure within 0.1 uV at tt. The drawn OTA's extracted devices carry no list of quiet devices, so the comparator and the other blocks' devices stay in that group with the OTA.
+The row (at most 250 uV rms) is met at every corner, and the stretch row (at most 180 uV rms) is missed at all three, by 11 to 26 uV (CI run of commit 06b90b6). The group of the OTA and the rest carries most of the hold part, and the kT/C part is set by the 1 pF capacitors. Each share is the hold noise that goes when its group's device noise is turned off. The drawn cells' extracted devices carry no list of quiet devices, so the sampler, the input switches, the comparator and the other blocks' devices stay in that group with the OTA, and the switches' share is that of the hold bench's stand-ins for the feedback switches.
 
 Phase margins, from AC runs with the loop broken in hold:
 
 | loop | min | typ | max |
 |---|---|---|---|
-| hold loop, whole circuit | 74.3 deg (ff_cold) | 75.9 deg | 77.9 deg (ss_cold) |
+| hold loop, whole circuit | 73.4 deg (ff_cold) | 75.2 deg | 77.4 deg (ss_cold) |
 | hold loop, extracted OTA alone (signoff/sika_ota.toml) | 76.4 deg (ff_cold) | 77.6 deg | 79.5 deg (ss_cold) |
 | CMFB loop | 88.3 deg (tt) | 88.3 deg | 88.6 deg (ss_cold) |
 
-The hold loop crosses over between 108 MHz (ss_hot) and 191 MHz (ff_cold), and the specification asks for at least 50 degrees on each loop.
+The hold loop crosses over between 108 MHz (ss_hot) and 189 MHz (ff_cold), and the specification asks for at least 50 degrees on each loop.
 
 Supply current at tt after calibration, each block's supply split out in one calibrate run: doc/supply_by_block.txt, written by `make supply-split` (tcl/supply_split.tcl) at commit b4e978a, 2026-12-24 23:08 UTC, schematic blocks with the extracted OTA.
 
@@ -140,7 +143,7 @@ Supply current at tt after calibration, each block's supply split out in one cal
 | clock generator, four bootstrapped switches, comparator, sampler, logic buffers | 59.2 | 300 |
 | total | 1068.7 | 1050 |
 
-The OTA is 0.252 mA and the DAC 8 uA over their budget lines, and the total 19 uA over the budget's 1.05 mA; the specification's supply-current row (at most 1.7 mA) is met at every corner, in the characteristics table above.
+The OTA is 0.252 mA and the DAC 8 uA over their budget lines, and the total 19 uA over the budget's 1.05 mA; the specification's supply-current row (at most 1.7 mA) is met at every corner, in the characteristics table above. This split predates the larger trim DAC and the bootstrapped switches' stiffer bleeder and has not been run again: block runs of 2026-12-25 give the DAC 59.5 uA at tt and each switch 38.6 uA at 20 MHz, and the calibrate bench gives 1.177 mA in all at tt.
 
 ## Area
 
@@ -157,27 +160,30 @@ The drawn OTA is measured; every other figure is an estimate from the schematic'
 | sika_clockgen | 520 | estimate, devices x 2.5 |
 | total | 81 423 | of which 39 186 estimated |
 
+The table predates the drawing of the sampler and the bootstrapped switch, and `make area` still estimates both. Their sign-off runs in the CI run of commit 06b90b6 measure them at 4 772.8 um2 for sika_sampler and 5 358 um2 for each copy of sika_bootswitch (21 432 um2 for four), against the estimates of 3 823 and 25 259 above.
+
 The drawn OTA takes 8.2 times its devices' area, against the factor of 2.5 used for the estimates, so analog blocks drawn in its style would take about 3.3 times the estimates above.
 
 ## The model
 
-model/sika_track.sv is the stage's real-number model, described in the README's section on the model. Its parameters at each corner come from the model bench of the same CI run, on the same netlists as the transistor runs (the loop bench's DC sweep and crossover on the extracted OTA, the switch's Ron bench, the trim sweep, the noise deck at the corner's own temperature, and the timing and offset of the transistor record).
+model/sika_track.sv is the stage's real-number model, described in the README's section on the model. Its parameters at each corner come from the model bench of the same CI run, on the same netlists as the transistor runs: the loop bench's DC sweep and crossover on the extracted OTA, the switch's Ron bench, the trim sweep, the noise deck at the corner's own temperature, the code-32 hold bench for the offset, and the sampling network alone for PH1's fall and the sampling instant. None of them comes from the transistor record that the model is compared with (doc/notes/model-parameters.md).
 
 | parameter | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| OTA DC gain, dB | 64.82 | 63.87 | 59.77 | 68.86 |
-| gain-bandwidth in hold, MHz | 151.7 | 154.7 | 114.3 | 200.6 |
-| feedback factor in hold | 0.948 | 0.952 | 0.948 | 0.951 |
-| input switch Ron, ohm | 23.0 | 34.5 | 36.0 | 16.9 |
-| PH1's fall after CLK rises, ns | 0.285 | 0.437 | 0.437 | 0.200 |
-| sampling instant after CLK rises, ns | 0.086 | 0.212 | 0.190 | 0.028 |
-| injection offset at code 32, mV | -0.365 | -0.274 | -0.404 | -0.335 |
-| trim step, mV | 0.493 | 0.363 | 0.552 | 0.448 |
-| held-sample noise, uV rms | 175.0 | 150.4 | 191.9 | 161.2 |
+| OTA DC gain, dB | 65.68 | 64.63 | 60.56 | 69.68 |
+| gain-bandwidth in hold, MHz | 151.0 | 154.3 | 113.9 | 199.8 |
+| feedback factor in hold | 0.946 | 0.950 | 0.946 | 0.948 |
+| input switch Ron, ohm | 20.7 | 29.3 | 31.8 | 15.6 |
+| VCMI, V | 0.445 | 0.243 | 0.302 | 0.593 |
+| PH1's fall after CLK rises, ns | 0.264 | 0.403 | 0.403 | 0.185 |
+| delay of the sampled input after CLK rises, ns | 0.088 | 0.212 | 0.188 | 0.033 |
+| injection offset at code 32, mV | -0.597 | -0.460 | -0.679 | -0.529 |
+| trim step, mV | 0.823 | 0.606 | 0.922 | 0.747 |
+| held-sample noise, uV rms | 174.6 | 150.2 | 190.9 | 161.1 |
 | final code, transistors and model | 31, 31 | 31, 31 | 31, 31 | 31, 31 |
-| largest difference of 16 held samples, mV | 0.232 | 0.251 | 0.248 | 0.226 |
+| largest difference of 16 held samples, mV | 0.367 | 0.445 | 0.528 | 0.306 |
 
-The agreement row holds the difference to 2 mV at every corner, and the worst is 0.251 mV at ss_cold. The transistor record in this bench is 16 held samples of the sine bench's 9.0625 MHz, 0.8 Vpp input, not 64, to keep CI short.
+The agreement row holds the difference to 2 mV at every corner, and the worst is 0.528 mV at ss_hot, against 0.251 mV when the offset and the sampling instant were fitted on the record itself. The transistor record in this bench is 16 held samples of the sine bench's 9.0625 MHz, 0.8 Vpp input, not 64, to keep CI short.
 
 Over a long record the model gives the spectrum that CI can't afford on transistors. `make model-spectrum RUN=...` ran it over 1024 coherent samples at bin 463 (9.043 MHz), 0.8 Vpp, after its own calibration, with each corner's parameters from this run, into doc/model_spectrum.txt (2026-12-25 00:36 UTC, commit 309e170).
 
@@ -200,9 +206,13 @@ With noise drawn on each sample, one bin of 511 holds on average 91 dB less than
 
 ![sika_ota layout](sika_ota_layout.png)
 
-The spectrum, settling and offset plots were drawn by `make plots RUN=/tmp/ci-check/build/signoff/sika_track` from the CI run of commit 309e170 (tcl/plot_data.tcl writes the data in doc/plots/, and the gnuplot scripts beside it draw the PNGs). Each plot names its run and the hash of the report it read.
+![sika_sampler layout](sika_sampler_layout.png)
 
-The PH1D sweep is `make ph1d-sweep` at commit b4e978a (2026-12-24 23:06 UTC, 16 min), the transistor sine at tt with the pull-down of PH1D's driver narrowed, and lengthened for the last point, in copies of the sign-off deck (doc/ph1d_sweep.txt). Every point ran without failure.
+![sika_bootswitch layout](sika_bootswitch_layout.png)
+
+The spectrum, settling and offset plots were drawn by `make plots RUN=/tmp/ci-check/build/signoff/sika_track` from the CI run of commit 06b90b6 (tcl/plot_data.tcl writes the data in doc/plots/, and the gnuplot scripts beside it draw the PNGs). Each plot names its run and the hash of the report it read.
+
+The PH1D sweep is `make ph1d-sweep` at commit b4e978a (2026-12-24 23:06 UTC, 16 min), before the sampler and the switches were drawn and not run since, the transistor sine at tt with the pull-down of PH1D's driver narrowed, and lengthened for the last point, in copies of the sign-off deck (doc/ph1d_sweep.txt). Every point ran without failure.
 
 | pull-down W/L, um | PH1D fall, ps | SFDR, dBc |
 |---|---|---|

@@ -43,3 +43,7 @@ With all three drawn cells extracted, KLU left the step bench at ss_hot at 16.36
 Every figure moved by less than the tolerance set for it (0.1 ns of settling, 0.002 of the stress ratio, 0.05 mV of offset, 1 dB of SFDR), except settling against the value at 200 ns at ss_cold, which moved by 0.58 ns. That figure is no longer the row's. The held value there drifts by 0.34 mV between 20 and 200 ns of the stretched hold, 85% of the 0.4 mV band, so a drift that differs by 0.02 mV between two runs moves the band crossing by half a nanosecond. The note "Step settling against a drifting final value" gives the cause and the reference that the row now uses. Against that reference the two runs agree within 0.09 ns at both slow corners.
 
 The calibrate runs before and after were made without mismatch at tt and ss_cold, and the figures before for startup and sine are those of the CI run of commit 3da011c, which had the same netlists.
+
+## Result
+
+With the sampler and the four bootstrapped switches extracted as well, the bench runs of signoff/sika_track.toml summed to 8 403 s in the CI run of commit b7150af, 8 170 s in that of b3116ba and 9 749 s in that of 06b90b6, with the same netlists and figures in all three (make run-time). The spread comes from the machine, mostly in the calibrate bench's 44 runs (3 056 to 4 030 s), and the last figure is over the 9 000 s budget, so the budget stands in signoff/pending. CI took 24 min 24 s, 24 min 32 s and 27 min 57 s on 8 cores.

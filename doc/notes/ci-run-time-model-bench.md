@@ -10,4 +10,4 @@ The first CI run with the model, logic and flow benches took 2284 s for `make te
 
 ## Fix
 
-Not made yet, and CI's run time stands in signoff/pending. The model bench's transistor record spends 550 ns of its 1.35 us on reset and calibration, which the agreement needs, and the startup bench takes about 420 s a corner. Neither has been shortened or rerun, and the limits stay as they are.
+The bench changes of doc/notes/bench-run-time.md (no logic where no row needs it, step bounds, KLU) brought the runs back under their aim with three cells extracted: the CI runs of commits b7150af and b3116ba took 24 min 24 s and 24 min 32 s on 8 cores, and their bench runs summed to 8 403 s in the first of them. The model bench and its planted fault are unchanged.
