@@ -338,6 +338,45 @@ Findings of the drawing work
      - The booster fault (inputs swapped) raised the noise to only
        242 uV at ff_cold, under the 250 uV row that was to catch it.
      - planted fault not caught
-     - The fault names the hold-loop margin row, which reads about -263
-       degrees with it.
+     - The fault names the gain row of the typical sine (X1).
      - signoff/sika_track.toml's faults.
+
+Fourth review, measured
+-----------------------
+
+Findings from the design with three cells extracted, measured on a clean
+clone of commit 233ef61 and on copies of its run folders.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - With the booster fault the loop bench finds no operating point at
+       ss_cold, and signoff counts a run that gives no value as no catch,
+       so the hold-loop margin row could not catch the fault.
+     - sign-off of sika_track open
+     - The fault names function_typical, one sine at tt, whose faulted copy
+       reads a gain of 0.954 against 0.98 to 1.02.
+     - The faults check of signoff/sika_track.toml in the CI run named in
+       the README.
+   * - X2
+     - The step's error rings at the hold loop's crossover, the same for a
+       10 mV step as for 0.4 V, so the ring is linear while the loop bench
+       reads 73 to 77 degrees. settle_ns is set by the ring's second or
+       third extreme, and the later extremes decay slowly, as a second,
+       poorly damped loop would (the NMOS boosters' local loops, O6).
+     - settling margin, and the 40 MS/s budget
+     - Open until the OTA's revision for 40 MS/s.
+     - Open.
+   * - X3
+     - The bench-run measure gave 7 458 s on an idle machine and 8 170 to
+       9 749 s on busier ones for the same netlists.
+     - a budget judged on one run can flip
+     - Figures are compared within one run, and the run is named.
+     - The README's run-time table.

@@ -156,7 +156,7 @@ These are made by `signoff` alone, and the project writes no second script for t
 - DRC of each drawn cell runs the kit's main KLayout deck and its maximal deck. The deck's front-end rules include LU.b (every part of an N+ area outside a well within 20 um of a substrate tie), and its back-end rules hold the wide-line spacing rules of Metal1 to Metal5 and TopMetal2, so neither is measured again here.
 - LVS of each drawn cell (Magic's extraction against its schematic in spice/, matched by netgen), the extraction and the check that the merged netlist matches the schematic.
 - The comparison of signoff/*.limits.toml with the locked copies, and of the generated noise lists in benches/noise/ with a fresh build.
-- The planted faults: a patch applied to a copy of the project, whose row or check must then fail. There are five: the NMOS booster's inputs swapped in the OTA (hold-loop margin row, which misses it at ss_cold and stands in signoff/pending), the substrate ties left out of the OTA's drawing (DRC), the two top-plate labels exchanged in the sampler's drawing (LVS), the comparator's inputs swapped at the top level (agreement row, which the model's own comparator does not follow), and sika_cal keeping the trial bit on the opposite decision (logic bench).
+- The planted faults: a patch applied to a copy of the project, whose row or check must then fail. There are five: the NMOS booster's inputs swapped in the OTA (the typical sine's gain row, function_typical, since the faulted copy's loop bench finds no operating point at ss_cold), the substrate ties left out of the OTA's drawing (DRC), the two top-plate labels exchanged in the sampler's drawing (LVS), the comparator's inputs swapped at the top level (agreement row, which the model's own comparator does not follow), and sika_cal keeping the trial bit on the opposite decision (logic bench).
 
 ## Files
 

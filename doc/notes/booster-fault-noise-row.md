@@ -1,4 +1,4 @@
-# The booster fault is no longer caught
+# The booster fault and the row that catches it
 
 The planted fault that swaps the inputs of the OUTP-side NMOS booster was caught by the noise row up to the CI run of commit 3da011c. In the CI run of commit b7150af, with the sampler and the bootstrapped switches extracted and the larger trim DAC, the faulted copy gave 226.8 uV at tt, 204.8 uV at ss_hot and 242.4 uV at ff_cold (all at 105 C), under the 250 uV limit, so that check failed with "no item of spec:noise went from pass to fail".
 
@@ -13,6 +13,8 @@ The swapped booster turns its feedback around the cascode positive and the OTA's
 - On the same faulted copy the step bench settled within 20 ns at every corner (15.0 to 20.0 ns), the droop bench read 0.15 to 1.01 mV/us, and the OTA's own configuration (signoff/sika_ota.toml) kept a hold-loop margin of 72 to 81 degrees, so none of those rows catches it either.
 - Swapping both NMOS boosters' inputs lowered the noise (178 to 194 uV) and left the same ss_cold failure.
 
-## State
+## Fix
 
-The fault stays in signoff/sika_track.toml, aimed at the hold-loop margin row, and stands in signoff/pending as not caught, which leaves sika_track's sign-off open. A circuit slip whose faulted copy every corner still simulates, and which a row then fails, is still to be found.
+The fault now names function_typical, the gain of the one sine at tt, which its copy still simulates. On a clone of commit 233ef61 with the patch applied, `signoff sim signoff/sika_track.toml sine --corner tt` (2026-12-25, 431 s on an idle machine) gave a gain of 0.95356 against the row's 0.98 to 1.02, with SFDR 66.14 dBc. The offset before calibration read -37.8 mV there, beyond the trim range, and the search ended at code 0. The function row misses at tt by the same figure, but a fault on it would rerun the sine at all four corners, about four times the time.
+
+The faults check costs one sine run at tt in place of four loop runs. The patch still changes the schematic and the drawing alike.
