@@ -44,7 +44,7 @@ sika_cal (rtl/sika_cal.sv) has the pins clk, rst_n, cmp, trim[5:0], cal and read
 
 ## Characteristics
 
-The figures come from the sign-off run named in the README as the CI run of commit 06b90b6 (2026-12-25, build/signoff/sika_track of a clean clone), at the four corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives), ss_hot (ss, 1.08 V, 105 C, wcs) and ff_cold (ff, 1.32 V, -40 C, bcs). Rows at 105 C were run at tt, ss_hot and ff_cold. Every full-circuit figure simulates the OTA, the sampler and the four bootstrapped switches extracted from their drawn layouts, with the other blocks as schematics and, where the bench runs the search, the logic through d_cosim, and without mismatch. The model bench's figures are block runs on the same netlists at the same corner. min and max name their corner, and typ is tt. The noise is an estimate from .noise in hold plus the sampled kT/C, because ngspice has no periodic noise analysis.
+The figures come from the CI run of commit 06b90b6 (2026-12-25, build/signoff/sika_track of a clean clone). The CI run of commit 056b0f6, which the README names and which has the same netlists, gave the same tables: `make datasheet` on its run left this file unchanged, and the plots' data written from it differed only in the lines that name the run. Both runs cover the four corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives), ss_hot (ss, 1.08 V, 105 C, wcs) and ff_cold (ff, 1.32 V, -40 C, bcs). Rows at 105 C were run at tt, ss_hot and ff_cold. Every full-circuit figure simulates the OTA, the sampler and the four bootstrapped switches extracted from their drawn layouts, with the other blocks as schematics and, where the bench runs the search, the logic through d_cosim, and without mismatch. The model bench's figures are block runs on the same netlists at the same corner. min and max name their corner, and typ is tt. The noise is an estimate from .noise in hold plus the sampled kT/C, because ngspice has no periodic noise analysis.
 
 <!-- corner_table: characteristics -->
 | parameter | min | typ | max | unit | bench |
