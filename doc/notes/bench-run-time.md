@@ -48,4 +48,4 @@ The calibrate runs before and after were made without mismatch at tt and ss_cold
 
 With the sampler and the four bootstrapped switches extracted as well, the bench runs of signoff/sika_track.toml summed to 8 403 s in the CI run of commit b7150af, 8 170 s in that of b3116ba and 9 749 s in that of 06b90b6, with the same netlists and figures in all three (make run-time). The spread comes from the machine, mostly in the calibrate bench's 44 runs (3 056 to 4 030 s), and the last figure is over the 9 000 s budget, so the budget stands in signoff/pending. CI took 24 min 24 s, 24 min 32 s and 27 min 57 s on 8 cores.
 
-The CI run of commit 056b0f6, with the same netlists and no other work on the machine, summed to 8 203 s (calibrate 3 241 s over 44 runs) and took 26 min 2 s, under both budgets, so the budget left signoff/pending.
+The CI run of commit 056b0f6, with the same netlists and no other work on the machine, summed to 8 203 s (calibrate 3 241 s over 44 runs) and took 26 min 2 s, under both budgets. The CI run of commit 61e8072 after it, which changed only documents, on the same otherwise idle machine, summed to 9 333 s (calibrate 3 646 s, startup 1 843 s) and took 29 min 22 s, with every row's figure the same. Every bench was 10 to 20% slower, so the budget is met or missed by the machine alone, and it stays in signoff/pending until time is taken back from the calibrate and startup benches.
