@@ -181,4 +181,4 @@ These are made by `signoff` alone, and the project writes no second script for t
 | sign-off bench runs of signoff/sika_track.toml, each run folder's last file time less its first, summed | 8 203 s over 76 runs: calibrate 3241 (44 runs), sine 1779, startup 1558, model 937, stress 440, step 83, flow 53, droop 52, loop 22, noise 21, logic 17 (the CI run of commit 056b0f6); 9 333 s in the CI run of commit 61e8072 (calibrate 3646, sine 1993, startup 1843, model 1063) and 9 749 s in that of 06b90b6, with the same netlists | 9 000 s at most, missed in two of the three runs, and in signoff/pending |
 | spec group and planted faults of signoff/sika_track.toml | 1048 s and 447 s (056b0f6); 1200 s and 500 s (61e8072) | |
 
-The sum is printed by `make run-time RUN=build/signoff/sika_track` (tcl/run_time.tcl) from the run folders of that CI run. The run before this work, the CI run of commit ecaa4dd, summed to 10 247 s with only the OTA extracted. The step, stress and droop benches now run without the logic from fixed CAL and TRIM levels, every transient has a step bound of its own, and every transient deck factors its matrix with KLU; each change was checked before and after at the worst corner of the figures it can move (doc/notes/bench-run-time.md). The calibrate bench's 44 runs and the sine and startup benches remain the largest parts. The same netlists gave 8 170 to 9 749 s in the project's CI runs on this machine, and 7 458 s in the fourth review's run on an idle one, a spread of about 30% from the machine's other load, so a figure is compared only within one run. The CI run of commit 61e8072, which changed only documents, came 14% slower than that of 056b0f6 on the same idle machine, every bench 10 to 20% slower, so the budget is not held with margin and stands in signoff/pending until time is taken back. The planted faults took 447 s against 360 s before, because the booster fault's copy now runs the sine at tt (431 s alone) where it ran four short loop benches.
+The sum is printed by `make run-time RUN=build/signoff/sika_track` (tcl/run_time.tcl) from the run folders of that CI run. The run before this work, the CI run of commit ecaa4dd, summed to 10 247 s with only the OTA extracted. The step, stress and droop benches now run without the logic from fixed CAL and TRIM levels, every transient has a step bound of its own, and every transient deck factors its matrix with KLU; each change was checked before and after at the worst corner of the figures it can move (doc/notes/bench-run-time.md). The calibrate bench's 44 runs and the sine and startup benches remain the largest parts. The same netlists gave 8 170 to 9 749 s in the project's CI runs on this machine, and 7 458 s in the fourth review's run on an idle one, a spread of about 30% from the machine's other load, so a figure is compared only within one run. The CI run of commit 61e8072, which changed only documents, came 14% slower than that of 056b0f6 on the same idle machine, every bench 10 to 20% slower, so the budget is not held with margin and stands in signoff/pending. Three attempts to take time back from the logic benches by looser integration each stopped some calibrate runs with a time step too small, and were dropped (doc/notes/bench-run-time.md, "Looser integration for the logic benches"). The planted faults took 447 s against 360 s before, because the booster fault's copy now runs the sine at tt (431 s alone) where it ran four short loop benches.

@@ -49,3 +49,22 @@ The calibrate runs before and after were made without mismatch at tt and ss_cold
 With the sampler and the four bootstrapped switches extracted as well, the bench runs of signoff/sika_track.toml summed to 8 403 s in the CI run of commit b7150af, 8 170 s in that of b3116ba and 9 749 s in that of 06b90b6, with the same netlists and figures in all three (make run-time). The spread comes from the machine, mostly in the calibrate bench's 44 runs (3 056 to 4 030 s), and the last figure is over the 9 000 s budget, so the budget stands in signoff/pending. CI took 24 min 24 s, 24 min 32 s and 27 min 57 s on 8 cores.
 
 The CI run of commit 056b0f6, with the same netlists and no other work on the machine, summed to 8 203 s (calibrate 3 241 s over 44 runs) and took 26 min 2 s, under both budgets. The CI run of commit 61e8072 after it, which changed only documents, on the same otherwise idle machine, summed to 9 333 s (calibrate 3 646 s, startup 1 843 s) and took 29 min 22 s, with every row's figure the same. Every bench was 10 to 20% slower, so the budget is met or missed by the machine alone, and it stays in signoff/pending until time is taken back from the calibrate and startup benches.
+
+## Looser integration for the logic benches: three attempts, dropped
+
+The calibrate, sine, startup and model benches keep the d_cosim logic, so ngspice cuts trtol to 1 in them, and they hold reltol at 1e-4. Both set how many time points a clock edge takes. The attempts below were run on 2026-12-25 in a clone of commit 823fbab (the netlists of the CI run of 61e8072), with `signoff sim signoff/sika_track.toml calibrate --corner ss_cold` (the nominal run and ten seeds, eight at a time) or on copies of single run folders, and compared run by run with that CI run.
+
+| attempt | runs | stopped | figures of the runs that finished |
+|---|---|---|---|
+| 1. `.options xtrtol=7` (fourth review) | copies of all 44 calibrate runs | 7 of 44, "Timestep too small", some at node vcm | codes equal, offsets within 0.0013 mV |
+| 2. reltol 3e-4 | calibrate at ss_cold, 11 runs | the nominal run at 454.5 ns, seed 6 at 254.6 ns, "Timestep too small ... node vcm" | codes equal, offsets within 0.0011 mV |
+| 3. reltol 3e-4 and KLU's relative pivot tolerance at 1e-2 (`.options klu pivrel=1e-2`) | calibrate at ss_cold, 11 runs | seed 3 at 304.5 ns, seed 4 at 154.8 ns | codes equal, offsets within 0.0009 mV, offsets before calibration within 0.009 mV |
+| 3 with xtrtol=7 as well | calibrate at ss_cold, 11 runs | signoff counted 6 of the 10 seeds as failed, naming "Timestep too small" (seed 1 at 204.8 ns); the nominal run stopped with "time reversal ... in Icarus Shim VPI", although a copy of it with the same options had finished outside signoff | codes equal, offsets within 0.0017 mV, offsets before calibration within 0.034 mV, on the seven seeds that printed them |
+
+What each would have saved, from copies run side by side: the nominal run at tt took 57 s with reltol 3e-4 against 84 s (5 876 accepted time points and 27 123 iterations, against 8 278 and 36 521), and the nominal run at ss_cold 76 s with attempt 3 and 49 s with attempt 3 and xtrtol=7, against 109 s with the committed options.
+
+Every stop falls 4.5 to 4.8 ns after a fall of CLK in calibration, while the clock generator's STROBE-to-PH2 delay node e2 ramps through the threshold of the inverter e3, at the first step of about 0.5 ns after a quiet stretch; no digital input of the logic moves then. A copy of the nominal run at ss_cold that stopped under attempt 2 finished with KLU's pivot tolerance at 1e-2 and also with the default solver in place of KLU, which led to attempt 3. On a copy of seed 4 under attempt 3, each of chgtol=1e-15, abstol=1e-10, gmin=1e-10, vntol=1e-5 or the default solver let it pass 156 ns, while pivtol=1e-8 did not; and a 0.5 ns step bound let the three stopped runs finish, at about the run time of the committed options. So the stops are not the fault of one node or solver setting that an option removes: a looser setting moves where they fall, and no run of some corners can show that it finishes every run of every corner, seed and later netlist. The committed settings (reltol 1e-4, trtol cut to 1, KLU's default pivoting, a 1 ns bound) have finished every run of the project's CI runs, and they stay.
+
+Two other costs were measured on copies of the calibrate run at tt, run side by side: the 60 rppd segments of the four extracted switches (15 a switch, where the schematic has 5, because the layout draws each long resistor as segments joined in metal) cost 5% of the run (111 s with ideal resistors in their place against 118 s), and the 55 mohm series resistor of every cap_cmim 3.5% (114 s); neither sets the time points (8 259 and 8 272 against 8 278). The time points are set by the clock edges: 300 to 350 accepted points in the 5 ns after each edge of CLK and 5 in every other 5 ns, so the 22 edges of a calibrate run make about 85% of its points. Drawing each switch resistor as one device is left for the drawing of the remaining cells.
+
+The budget therefore stays in signoff/pending, with the best figure of the current netlists, 8 203 s in the CI run of 056b0f6, and 9 333 s in that of 61e8072.
