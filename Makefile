@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all rtl sim test tcltest signoff noise_groups build_noise_groups comparator block crossings layout extract layout_png model-spectrum logic flow supply-split area ph1d-sweep plots datasheet run-time trim-coverage clean
+.PHONY: all rtl sim test tcltest signoff noise_groups build_noise_groups comparator block crossings layout extract layout_png model-spectrum logic flow supply-split area ph1d-sweep plots datasheet run-time trim-coverage offset-drift offset-split clean
 
 all: rtl
 
@@ -51,7 +51,7 @@ block:
 
 # CROSSING CORNERS
 # Every block bench and calibrate at the four crossings, three runs at a time
-crossings: rtl
+crossings: rtl extract
 	tclsh tcl/crossings.tcl build/crossings/results.txt 3
 
 # LAYOUT
@@ -102,6 +102,19 @@ area: layout
 # draws, 100 samples at tt and ff_cold, three runs at a time
 trim-coverage: extract
 	tclsh tcl/trim_coverage.tcl build/trim_coverage doc/trim_coverage.txt
+
+# CALIBRATION OVER TEMPERATURE
+# The drift bench on ten mismatch draws at ss and ff, each held at -40 C and
+# at 105 C: the code that the search finds at each end and the offset with
+# the other end's code (doc/offset_drift.txt). CALIBRATE_RUN names a
+# sign-off run whose calibrate codes the derived ones are compared with.
+# offset-split then splits the ss draws' temperature dependence among the
+# offset's sources (doc/offset_split.txt).
+offset-drift: extract
+	tclsh tcl/offset_drift.tcl build/offset_drift doc/offset_drift.txt $(if $(CALIBRATE_RUN),-run $(CALIBRATE_RUN))
+
+offset-split:
+	tclsh tcl/offset_split.tcl build/offset_drift doc/offset_split.txt -process ss
 
 # MODEL
 # The model over 1024 coherent samples at each corner, with the parameters

@@ -508,10 +508,40 @@ proc block::run_block {cell name corner folder} {
     return $result
 }
 
+# The netlist of each leaf cell: the extracted one of a drawn cell, which a
+# [[cell]] table names, and the schematic of any other
+proc block::cell_files {sections cells pattern} {
+    variable root
+    set drawn {}
+    foreach {line keys} [tables $sections cell] {
+        if {[dict exists $keys name] && [dict exists $keys extracted]} {
+            dict set drawn [lindex [dict get $keys name] 1] [lindex [dict get $keys extracted] 1]
+        }
+    }
+    set result {}
+    foreach cell $cells {
+        if {[dict exists $drawn $cell]} {
+            set path [file join $root [dict get $drawn $cell]]
+            if {![file readable $path]} {
+                error "block: $cell is drawn, and its extracted netlist $path is not built (make extract)"
+            }
+        } else {
+            set path [file join $root [string map [list \{cell\} $cell] $pattern]]
+            if {![file readable $path]} {
+                error "block: cannot read $path"
+            }
+        }
+        lappend result $path
+    }
+    return $result
+}
+
 # FULL-CIRCUIT BENCH
-# The deck as `signoff sim --schematic` builds it: models, the schematic of
-# every leaf cell, and the bench with its project includes written out.
-# Calibrate also writes OUTP and OUTN for the trim step.
+# The deck as `signoff sim` builds it: models, the extracted netlist of
+# every drawn cell that the configuration names and that is built, the
+# schematic of every other leaf cell, and the bench with its project
+# includes written out. Calibrate also writes OUTP and OUTN for the trim
+# step.
 proc block::run_circuit {bench name corner folder} {
     global env
     variable root
@@ -541,11 +571,7 @@ proc block::run_circuit {bench name corner folder} {
 
     set lines [inline [file join $root [lindex [dict get $settings deck] 1]]]
     set deck [list [lindex $lines 0] {*}[header $name $corner]]
-    foreach cell $cells {
-        set path [file join $root [string map [list \{cell\} $cell] $pattern]]
-        if {![file readable $path]} {
-            error "block: cannot read $path"
-        }
+    foreach path [cell_files $sections $cells $pattern] {
         lappend deck ".include $path"
     }
     set body [link_logic [lrange $lines 1 end] $folder]
@@ -564,10 +590,15 @@ proc block::run_circuit {bench name corner folder} {
     if {[dict exists $settings may_fail]} {
         set may_fail [lmap typed [lindex [dict get $settings may_fail] 1] {string tolower [lindex $typed 1]}]
     }
+    # A bench whose post script gives every figure, as step's does, prints
+    # none of its own
     if {[catch {
         check_log $log [dict get $corner temp]
         check_circuit_log $log $may_fail
-        set result [figures $log]
+        set result {}
+        if {![dict exists $settings post] || [regexp -line {^\s*[A-Za-z_]\w*\s*=\s*\S} $log]} {
+            set result [figures $log]
+        }
     } message]} {
         error "$message, see [file join $folder run.log]"
     }

@@ -94,10 +94,11 @@ proc corner_table::characteristics {run} {
     return [join $lines \n]
 }
 
-# Offset before and after calibration over each corner's seeds
+# The calibration hold at code 32 that starts the search (clock edge 2),
+# and the offset after calibration, over each corner's seeds
 proc corner_table::offsets {run} {
     variable corners
-    set lines [list "| corner | seeds | before, min to max | before, sigma | after, min to max |" "|---|---|---|---|---|"]
+    set lines [list "| corner | seeds | calibration hold at code 32, min to max | the same, sigma | after calibration, min to max |" "|---|---|---|---|---|"]
     foreach corner $corners {
         set before {}
         set after {}

@@ -12,14 +12,15 @@ namespace eval crossings {
 
 # JOBS
 # calibrate is the shortest full-circuit bench that runs the sampler and the
-# trim DAC. Benches run longest first, so that the short ones fill the end.
+# trim DAC, and step holds the settling row. Benches run longest first, so
+# that the short ones fill the end.
 proc crossings::jobs {} {
     set cells [lsort [lmap path [glob -directory [file join $block::root benches block] *.sp] {
         file rootname [file tail $path]
     }]]
     set benches {}
-    foreach name {sika_bootswitch sika_comparator calibrate sika_clockgen} {
-        if {$name in $cells || $name eq "calibrate"} {
+    foreach name {sika_bootswitch sika_comparator calibrate step sika_clockgen} {
+        if {$name in $cells || $name in {calibrate step}} {
             lappend benches $name
         }
     }

@@ -110,6 +110,17 @@ test crossings-clash {a crossing named as a locked corner fails} -body {
     block::corner_table $block::limits {ss_hot {process ff vdd 1.08 temp 105 res typ cap typ}}
 } -returnCodes error -match glob -result {*crossing ss_hot is also a corner*}
 
+# CELLS OF A FULL-CIRCUIT BENCH
+test cell-files-drawn {a drawn cell takes its extracted netlist, another its schematic} -body {
+    set sections [block::read_toml [file join $block::root tests cases cell_files drawn.toml]]
+    lmap path [block::cell_files $sections {built plain} tests/cases/cell_files/{cell}.spice] {file tail $path}
+} -result {built_merged.spice plain.spice}
+
+test cell-files-missing {a drawn cell whose extracted netlist is not built fails} -body {
+    set sections [block::read_toml [file join $block::root tests cases cell_files drawn.toml]]
+    block::cell_files $sections {built missing plain} tests/cases/cell_files/{cell}.spice
+} -returnCodes error -match glob -result {block: missing is drawn, and its extracted netlist * is not built (make extract)}
+
 # FIGURES
 test figures-values {numbers and a device path are figures, other lines are not} -body {
     block::figures "Circuit: bench\nron_034 = 21.137\nstress_worst_steps = xp.xmps2\nidd = -1e-3 from= 5e-7 to= 7e-7\n  gain_vcm_db = 6.52e+01"

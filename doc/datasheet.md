@@ -85,7 +85,7 @@ The figures come from the CI run of commit 06b90b6 (2026-12-25, build/signoff/si
 The offset before calibration is the hold at code 32 in the calibrate bench's search, and the offset after it is the mean of the two holds after READY with a zero input. Each corner ran ten mismatch seeds.
 
 <!-- corner_table: offsets -->
-| corner | seeds | before, min to max | before, sigma | after, min to max |
+| corner | seeds | calibration hold at code 32, min to max | the same, sigma | after calibration, min to max |
 |---|---|---|---|---|
 | tt | 10 | -4.43 to 5.65 mV | 2.85 mV | -0.78 to 0.86 mV |
 | ss_cold | 10 | -4.90 to 3.53 mV | 2.89 mV | -0.65 to 0.53 mV |
