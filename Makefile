@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all rtl sim test tcltest signoff noise_groups build_noise_groups comparator block crossings layout extract layout_png model-spectrum logic flow supply-split area ph1d-sweep plots datasheet run-time trim-coverage offset-drift offset-split clean
+.PHONY: all rtl sim test tcltest signoff noise_groups build_noise_groups comparator block crossings layout extract layout_png model-spectrum logic flow supply-split area ph1d-sweep plots datasheet run-time trim-coverage offset-drift offset-split offset-drift-sweep clean
 
 all: rtl
 
@@ -115,6 +115,11 @@ offset-drift: extract
 
 offset-split:
 	tclsh tcl/offset_split.tcl build/offset_drift doc/offset_split.txt -process ss
+
+# The same bench on 100 draws at ss and ff, six runs at a time
+# (doc/offset_drift_100.txt)
+offset-drift-sweep: extract
+	tclsh tcl/offset_drift.tcl build/offset_drift_100 doc/offset_drift_100.txt -samples 100 -parallel 6
 
 # MODEL
 # The model over 1024 coherent samples at each corner, with the parameters

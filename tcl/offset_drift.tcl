@@ -163,7 +163,7 @@ proc offset_drift::calibrate_result {run corner seed} {
 }
 
 # RESULTS
-proc offset_drift::results_text {header tables nominals} {
+proc offset_drift::results_text {header tables nominals {failures {}}} {
     set lines $header
     lappend lines "" \
         "Codes that the search would find at each end of the range, derived from the drift bench's holds of one mismatch draw at -40 C and at 105 C, and the offset after calibration in normal mode with each code, in mV. A limit of 4 mV holds the offset row." \
@@ -187,13 +187,19 @@ proc offset_drift::results_text {header tables nominals} {
     }
     foreach {process draws checks} $tables {
         lassign [worst $draws] value where
-        lappend lines [format "%s: largest offset with the other end's code %.3f mV (%s)" $process $value $where]
+        lappend lines [format "%s: largest offset with the other end's code %.3f mV (%s) over %d draws" $process $value $where [llength $draws]]
+    }
+    if {[llength $failures] > 0} {
+        lappend lines "" "Draws that gave no result, which count as failures of this run: [llength $failures]"
+        foreach failure $failures {
+            lappend lines "- $failure"
+        }
     }
     return "[join $lines \n]\n"
 }
 
 proc offset_drift::usage {} {
-    return "usage: tclsh tcl/offset_drift.tcl FOLDER RESULTS ?-samples N? ?-run SIGNOFF_RUN? ?-read?"
+    return "usage: tclsh tcl/offset_drift.tcl FOLDER RESULTS ?-samples N? ?-parallel P? ?-run SIGNOFF_RUN? ?-read?"
 }
 
 proc offset_drift::main {arguments} {
@@ -215,12 +221,16 @@ proc offset_drift::main {arguments} {
         switch -- $option {
             -read {set simulate 0}
             -samples {set options [lassign $options samples]}
+            -parallel {set options [lassign $options parallel]}
             -run {set options [lassign $options run]}
             default {error [usage]}
         }
     }
     if {![string is integer -strict $samples] || $samples < 1} {
         error "offset_drift: -samples needs a whole number"
+    }
+    if {![string is integer -strict $parallel] || $parallel < 1} {
+        error "offset_drift: -parallel needs a whole number"
     }
     set command "tclsh tcl/offset_drift.tcl [join $arguments { }]"
     cd $root
@@ -249,6 +259,7 @@ proc offset_drift::main {arguments} {
 
     set tables {}
     set nominals {}
+    set failures {}
     foreach {process corner} $corners {
         set log [file join $folder nominal_$process spec $bench $corner run.log]
         lappend nominals $process [draw 0 [read_sample $log]]
@@ -256,7 +267,12 @@ proc offset_drift::main {arguments} {
         set checks {}
         for {set seed 1} {$seed <= $samples} {incr seed} {
             set log [file join $folder $process spec $bench ${corner}_sample_$seed run.log]
-            set sample [read_sample $log]
+            # A draw that gives no result is listed and fails the run at the
+            # end, after the draws that did run are written down
+            if {[catch {read_sample $log} sample]} {
+                lappend failures "$process seed $seed: $sample"
+                continue
+            }
             set draw [draw $seed $sample]
             lappend draws $draw
             set check "not run"
@@ -285,9 +301,12 @@ proc offset_drift::main {arguments} {
         lappend header "calibrate codes read from: $run"
     }
     set channel [open $results w]
-    puts -nonewline $channel [results_text $header $tables $nominals]
+    puts -nonewline $channel [results_text $header $tables $nominals $failures]
     close $channel
     puts "wrote $results"
+    if {[llength $failures] > 0} {
+        error "offset_drift: [llength $failures] draws gave no result (listed in $results)"
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

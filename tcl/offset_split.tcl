@@ -172,10 +172,10 @@ proc offset_split::results_text {header rows names nominal} {
         foreach name $names {
             set change [dict get $row $name]
             append line [format " %.3f |" $change]
-            dict incr squares $name 0
+            if {![dict exists $squares $name]} {dict set squares $name 0.0}
             dict set squares $name [expr {[dict get $squares $name] + $change ** 2}]
         }
-        dict incr squares whole 0
+        if {![dict exists $squares whole]} {dict set squares whole 0.0}
         dict set squares whole [expr {[dict get $squares whole] + [lindex [dict get $row whole] 2] ** 2}]
         lappend lines $line
     }

@@ -63,4 +63,11 @@ test drift-missing {a missing log fails} -body {
     offset_drift::read_sample [file join $cases none.log]
 } -returnCodes error -match glob -result {cannot read *}
 
+test drift-failures-listed {draws that gave no result are listed as failures under the table} -body {
+    set draw [dict create seed 1 cold_code 30 hot_code 31 cold_mv 0.1 hot_mv -0.2 hot_with_cold_mv 0.5 cold_with_hot_mv -0.4]
+    set text [offset_drift::results_text {header} [list ss [list $draw] [list {not run}]] {} [list {ss seed 2: offset_drift: x: ngspice stopped}]]
+    list [string match "*largest offset with the other end's code 0.500 mV (seed 1, 105 C with the -40 C code) over 1 draws*" $text] \
+        [string match "*count as failures of this run: 1\n- ss seed 2: offset_drift: x: ngspice stopped*" $text]
+} -result {1 1}
+
 cleanupTests

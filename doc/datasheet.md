@@ -82,7 +82,7 @@ The figures come from the CI run of commit 06b90b6 (2026-12-25, build/signoff/si
 
 ## Offset and trim
 
-The offset before calibration is the hold at code 32 in the calibrate bench's search, and the offset after it is the mean of the two holds after READY with a zero input. Each corner ran ten mismatch seeds.
+The offset after calibration is the mean of the two holds after READY with a zero input, in normal mode. The offset before calibration in the first two columns is read differently: it is the hold of clock edge 2 in the calibrate bench's search, the trial of code 32 in calibration mode, so it carries the half step that CAL adds and the charge of the calibration short, and it is not the offset that the stage would show in normal mode at code 32. Without mismatch at ss the drift bench reads -0.15 mV in that calibration hold at both -40 and 105 C, against -0.45 and -0.50 mV in normal mode at code 32 (doc/offset_drift.txt, `make offset-drift`): the normal-mode figure lies about 0.3 mV, half a step, lower. The sigma of the column is the same in either mode to within that fixed shift, and the range that the trim must cover is read from the same calibration holds as the search reads. Each corner ran ten mismatch seeds.
 
 <!-- corner_table: offsets -->
 | corner | seeds | calibration hold at code 32, min to max | the same, sigma | after calibration, min to max |
