@@ -19,6 +19,9 @@ xlogic clk rst_n cmp trim0 trim1 trim2 trim3 trim4 trim5 cal ready vdd 0 sika_ca
 * needed at ss_cold.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2}
 .nodeset v(xdut.trimp)=0.25 v(xdut.trimn)=0.25 v(xdut.cmfb)={vdd-0.5}
+* The trim DAC's gm replica: levels near its operating point at every corner,
+* since on one draw of 100 at tt .op found no solution without them
+.nodeset v(xdut.xtrimdac.rs)={vdd-0.25} v(xdut.xtrimdac.vga)={vdd-0.6} v(xdut.xtrimdac.da)=0.42 v(xdut.xtrimdac.db)=0.46
 
 * STIMULUS
 * CLK stays low through a short reset and the clock generator's mode latch

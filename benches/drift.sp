@@ -6,6 +6,9 @@ sika_track drift: holds of a zero input at codes 32, 0 and 63 in calibration and
 .options klu
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2}
 .nodeset v(xdut.trimp)=0.25 v(xdut.trimn)=0.25 v(xdut.cmfb)={vdd-0.5}
+* The trim DAC's gm replica: levels near its operating point at every corner,
+* since on one draw of 100 at tt .op found no solution without them
+.nodeset v(xdut.xtrimdac.rs)={vdd-0.25} v(xdut.xtrimdac.vga)={vdd-0.6} v(xdut.xtrimdac.da)=0.42 v(xdut.xtrimdac.db)=0.46
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}

@@ -79,3 +79,6 @@ lservo servo cmctl 1e9
 * transient fallback leaves the OTA unbiased. The outputs start at VCM,
 * where the servo holds their common mode.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+* The trim DAC's gm replica: levels near its operating point at every corner,
+* since on one draw of 100 at tt .op found no solution without them
+.nodeset v(xtrimdac.rs)={vdd-0.25} v(xtrimdac.vga)={vdd-0.6} v(xtrimdac.da)=0.42 v(xtrimdac.db)=0.46

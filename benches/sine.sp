@@ -2,6 +2,9 @@ sika_track sine: 64 coherent held samples of 9.0625 MHz, 0.8 Vpp differential
 .include $ROOT/spice/sika_track.spice
 .include $ROOT/rtl/sika_cal_cosim.spice
 .include $ROOT/benches/fixture.inc
+* The trim DAC's gm replica: levels near its operating point at every corner,
+* since on one draw of 100 at tt .op found no solution without them
+.nodeset v(xdut.xtrimdac.rs)={vdd-0.25} v(xdut.xtrimdac.vga)={vdd-0.6} v(xdut.xtrimdac.da)=0.42 v(xdut.xtrimdac.db)=0.46
 * A 1 Tohm shunt on every node lets the operating point converge at -40 C,
 * where the clock generator's NaN otherwise stops it. It leaks 0.4 pA from
 * a top plate, far below the droop that is measured.

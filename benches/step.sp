@@ -9,6 +9,9 @@ sika_track step: full-scale input, the third hold stretched to 200 ns
 * default solver's time
 .options klu
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+* The trim DAC's gm replica: levels near its operating point at every corner,
+* since on one draw of 100 at tt .op found no solution without them
+.nodeset v(xdut.xtrimdac.rs)={vdd-0.25} v(xdut.xtrimdac.vga)={vdd-0.6} v(xdut.xtrimdac.da)=0.42 v(xdut.xtrimdac.db)=0.46
 
 * CALIBRATED STATE
 * Normal mode at code 32 from fixed levels, so no logic runs. Settling is

@@ -380,3 +380,91 @@ clone of commit 233ef61 and on copies of its run folders.
      - a budget judged on one run can flip
      - Figures are compared within one run, and the run is named.
      - The README's run-time table.
+   * - X4
+     - The rows judge the stage with IBIAS at exactly 20 uA and CLK at 50%
+       duty, while a link chip's reference current and clock tree give
+       neither exactly.
+     - untested operating range
+     - Open until the OTA's revision, which is to keep its margins with
+       IBIAS 20% off either way and CLK high for 40 to 60% of the period.
+     - Open.
+   * - X5
+     - The trim step was a fixed current while the input pair's gm falls
+       with heat, so the step grew from 0.62 to 0.95 mV between ss_cold and
+       ss_hot, and the code found at -40 C held at 105 C read -4.18 mV on
+       seed 2 at ss.
+     - offset row at risk after a temperature change
+     - The trim DAC's unit follows the input pair's gm through a replica
+       pair (doc/notes/offset-over-temperature.md). On the ten draws at ss
+       and at ff the worst cross-held offset fell from 4.56 to 3.45 mV.
+     - doc/offset_drift.txt and doc/offset_drift_100.txt from
+       `make offset-drift` and `make offset-drift-sweep`; the offset_drift
+       row itself stands in signoff/pending.
+   * - X6
+     - The step bench never ran at the crossings.
+     - margin overstated
+     - The step joins `make crossings`. Its worst crossing is named beside
+       the settling row in the README.
+     - doc/crossings.md.
+   * - X7
+     - The datasheet's offset before calibration is the hold of edge 2 in
+       calibration mode, which carries the half step that CAL adds and the
+       calibration short.
+     - a datasheet figure off by about half a step
+     - The datasheet says how the column is read, with the normal-mode
+       figure at code 32 from the drift bench beside it.
+     - The datasheet's section on offset and trim.
+
+Review of the calibration over temperature
+------------------------------------------
+
+Findings on the plan for a calibration that holds from -40 to 105 C, read
+before the work and checked by the runs of the drift bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Y1
+     - The offset does not follow one law: over the ten draws at ss it moves
+       1.2 mV rms between -40 and 105 C, in both directions, so a trim that
+       follows gm alone would leave about 2 mV on the worst draws.
+     - aim missed, row at risk
+     - Measured and split by source first. Alone, the input pair's
+       mismatch moves the offset 1.28 mV rms against the whole draw's 1.19,
+       the folding sinks' 0.26, and the PH1 switches' and the passives'
+       almost nothing. A step that follows gm cancels the pair's
+       threshold part and not its current-factor part, so the worst left
+       is about 2.5 mV by estimate and 3.45 mV measured on twenty draws;
+       the 2 mV aim is out of reach with one trim law.
+     - doc/notes/offset-over-temperature.md and doc/offset_split.txt.
+   * - Y2
+     - The row needs the code from each end, which the calibrate bench would
+       find only in two searches a draw, and no locked corner runs ff at
+       105 C.
+     - run time, and a corner that does not exist
+     - benches/drift.sp holds codes 32, 0 and 63 at both temperatures in one
+       run and tcl/offset_drift.tcl derives the codes. The derived codes are
+       compared with the calibrate bench's in doc/offset_drift.txt; until
+       they are shown equal on the ten draws at ss the row is not built.
+     - doc/offset_drift.txt; the row stands in signoff/pending.
+   * - Y3
+     - The CMFB replica is a fixed share of IBIAS and ignores the DAC's
+       current, which now changes with temperature.
+     - cold-start common mode at risk
+     - Open until the OTA's revision, since the OTA is drawn. With the new
+       DAC the current at ss_hot is smaller and the cold-start common mode
+       there fell from 18.68 to 12.69 mV.
+     - startup at every corner, in the CI run named in the README.
+   * - Y4
+     - A doubled reference would double a charge trim's step at 40 MS/s.
+     - offset at 40 MS/s
+     - Open until the OTA's revision for RATE. The trim is a current trim
+       that follows gm, so RATE is to double its replica's currents with
+       the main path.
+     - Open.

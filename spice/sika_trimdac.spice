@@ -16,17 +16,18 @@ xra da vga rs rs sg13_lv_pmos w=104u l=0.65u ng=12 as=20.63p ad=17.68p ps=126.1u
 xrb db vgb rs rs sg13_lv_pmos w=104u l=0.65u ng=12 as=20.63p ad=17.68p ps=126.1u pd=108.1u    ; matched to xra; L 0.65 um keeps the pair's threshold mismatch at 0.4 mV, 3% of the 14 mV difference
 * The replica's gate level copies the VCMI generator (a resistor drop below
 * VDD and a diode at the input pair's density), so its tail keeps headroom
-* at every corner. The resistor drop is half that of VCMI's, which lifts the
+* at every corner. The resistor drop is a third of VCMI's, which lifts the
 * gates and leaves the pair's drains room above the NMOS diodes.
-xrcx VDD cxs VSS rppd w=0.5u l=40u b=0    ; 0.16 V at 4 uA, the tail's headroom
+xrcx VDD cxs VSS rppd w=0.5u l=40u b=0    ; 0.08 V at 4 uA; with the replica at a lower density than the diode, the tail keeps about 0.2 V at ss_cold
 xpcx vga vga cxs cxs sg13_lv_pmos w=1.78u l=0.13u as=0.6052p ad=0.6052p ps=4.24u pd=4.24u    ; input pair density at 4 uA, a fifth of the VCMI diode
 xrdv vga vgb VSS rppd w=0.5u l=6.8u b=0    ; 14 mV at 4 uA sets the step; rppd moves 2.5% from -40 to 105 C
 xlg ng IREF VDD VDD sg13_lv_pmos w=3.2u l=4u ng=4 as=0.816p ad=0.544p ps=6.84u pd=4.56u    ; 4 uA for the gate chain
 xng ng ng VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; strong inversion, so xns keeps its current with its drain 0.2 V off
 xns vgb ng VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; sinks the gate chain's 4 uA
 * The difference of the pair's currents: both drains see equal NMOS
-* diodes, so they sit within a few mV of each other and the pair's output
-* conductance adds no temperature term. Mirrors of both currents meet at
+* diodes, so they sit about 40 mV apart at every corner and temperature,
+* and the pair's output conductance adds almost no temperature term.
+* Mirrors of both currents meet at
 * vpu, where the diode xpu takes what the higher one has in excess.
 xna da da VSS VSS sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; W/L 1 in moderate inversion, 0.5 mV threshold mismatch
 xnb db db VSS VSS sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; matched to xna

@@ -7,10 +7,13 @@
 #
 # The search is derived from the holds as the logic decides: from code 0,
 # each bit from the MSB is tried and kept when the hold at the trial code is
-# above zero (CMP high). A hold at a code between the three held codes is
-# read from the straight lines through codes 0, 32 and 63. The offset at a
-# code in normal mode is the normal-mode hold at code 32 moved by the same
-# step as the calibration hold. With -run, the codes are compared with those
+# above zero (CMP high). The MSB's trial, code 32, is held at clock edge 2,
+# and the bench holds code 32 at edge 2 as well. The later trials are held
+# at edges 3 to 7, by which the hold at a fixed code has moved (about
+# 0.3 mV at ss from edge 2 to edge 5), so they are read from the straight
+# lines through codes 0 (edge 3), 32 (edge 5) and 63 (edge 4). The offset
+# at a code in normal mode is the normal-mode hold at code 32 (edges 6 and
+# 7) moved by the same step as those lines. With -run, the codes are compared with those
 # that the calibrate bench of that sign-off run printed for the same seeds.
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] block.tcl]
@@ -27,7 +30,7 @@ namespace eval offset_drift {
     variable corners {ss ss_cold ff ff_cold}
     variable calibrate_corners {ss {ss_cold ss_hot} ff {ff_cold {}}}
     variable ends {cold -40 hot 105}
-    variable names {held32_mv held0_mv held63_mv normal32_mv ph1c_share ph1d_cal_share ph1d_normal_share}
+    variable names {held32_mv held0_mv held63_mv held32b_mv normal32_mv ph1c_share ph1d_cal_share ph1d_normal_share}
 }
 
 proc offset_drift::configuration {} {
@@ -97,13 +100,14 @@ proc offset_drift::read_sample {log} {
 }
 
 # THE SEARCH
-# The calibration hold at a code, on the lines through codes 0, 32 and 63
+# The calibration hold at a code at edges 3 to 7, on the lines through
+# codes 0, 32 (its edge-5 hold) and 63
 proc offset_drift::held {figures code} {
     dict with figures {
         if {$code <= 32} {
-            return [expr {$held0_mv + ($held32_mv - $held0_mv) * $code / 32.0}]
+            return [expr {$held0_mv + ($held32b_mv - $held0_mv) * $code / 32.0}]
         }
-        return [expr {$held32_mv + ($held63_mv - $held32_mv) * ($code - 32) / 31.0}]
+        return [expr {$held32b_mv + ($held63_mv - $held32b_mv) * ($code - 32) / 31.0}]
     }
 }
 
@@ -111,7 +115,12 @@ proc offset_drift::search {figures} {
     set code 0
     for {set bit 5} {$bit >= 0} {incr bit -1} {
         set trial [expr {$code | (1 << $bit)}]
-        if {[held $figures $trial] > 0.0} {
+        if {$bit == 5} {
+            set hold [dict get $figures held32_mv]
+        } else {
+            set hold [held $figures $trial]
+        }
+        if {$hold > 0.0} {
             set code $trial
         }
     }
@@ -120,7 +129,7 @@ proc offset_drift::search {figures} {
 
 # The offset in normal mode with a code held
 proc offset_drift::offset {figures code} {
-    expr {[dict get $figures normal32_mv] + [held $figures $code] - [dict get $figures held32_mv]}
+    expr {[dict get $figures normal32_mv] + [held $figures $code] - [dict get $figures held32b_mv]}
 }
 
 # {seed ... cold_code hot_code cold_mv hot_mv hot_with_cold_mv cold_with_hot_mv}
@@ -163,7 +172,59 @@ proc offset_drift::calibrate_result {run corner seed} {
 }
 
 # RESULTS
-proc offset_drift::results_text {header tables nominals {failures {}}} {
+# TRIM COVERAGE
+# For each process and temperature end, over the draws that ran: the
+# calibration hold at code 32 (the offset before calibration, as the
+# calibrate and offset32 benches read it), its mean and sigma, the range on
+# each side (code 0 above code 32, code 63 below it), the smaller side's
+# mean over sigma, the step, and the draws whose offset lies beyond their
+# own range. HELD is a flat list of process and sample.
+proc offset_drift::coverage {held} {
+    variable ends
+    set rows {}
+    foreach process [lsort -unique [dict keys $held]] {
+        foreach {end temp} $ends {
+            set offsets {}
+            set ups {}
+            set downs {}
+            set steps {}
+            set outside 0
+            foreach {name sample} $held {
+                if {$name ne $process} continue
+                set figures [dict get $sample $end]
+                dict with figures {
+                    lappend offsets $held32_mv
+                    lappend ups [expr {$held0_mv - $held32_mv}]
+                    lappend downs [expr {$held32_mv - $held63_mv}]
+                    lappend steps [expr {($held0_mv - $held63_mv) / 63.0}]
+                    if {$held0_mv <= 0.0 || $held63_mv >= 0.0} {
+                        incr outside
+                    }
+                }
+            }
+            set count [llength $offsets]
+            if {$count < 2} {
+                error "offset_drift: $process at $temp C has $count draws, too few for a sigma"
+            }
+            set mean [expr {[tcl::mathop::+ {*}$offsets] / double($count)}]
+            set squares 0.0
+            foreach value $offsets {
+                set squares [expr {$squares + ($value - $mean) ** 2}]
+            }
+            set sigma [expr {sqrt($squares / ($count - 1))}]
+            set up [expr {[tcl::mathop::+ {*}$ups] / double($count)}]
+            set down [expr {[tcl::mathop::+ {*}$downs] / double($count)}]
+            lappend rows [dict create process $process temp $temp count $count mean $mean sigma $sigma \
+                up $up least_up [tcl::mathfunc::min {*}$ups] down $down least_down [tcl::mathfunc::min {*}$downs] \
+                ratio [expr {min($up, $down) / $sigma}] \
+                step [expr {[tcl::mathop::+ {*}$steps] / double($count)}] \
+                least_step [tcl::mathfunc::min {*}$steps] most_step [tcl::mathfunc::max {*}$steps] outside $outside]
+        }
+    }
+    return $rows
+}
+
+proc offset_drift::results_text {header tables nominals {failures {}} {coverage {}}} {
     set lines $header
     lappend lines "" \
         "Codes that the search would find at each end of the range, derived from the drift bench's holds of one mismatch draw at -40 C and at 105 C, and the offset after calibration in normal mode with each code, in mV. A limit of 4 mV holds the offset row." \
@@ -188,6 +249,19 @@ proc offset_drift::results_text {header tables nominals {failures {}}} {
     foreach {process draws checks} $tables {
         lassign [worst $draws] value where
         lappend lines [format "%s: largest offset with the other end's code %.3f mV (%s) over %d draws" $process $value $where [llength $draws]]
+    }
+    if {[llength $coverage] > 0} {
+        lappend lines "" \
+            "Trim coverage from the same draws: the calibration hold at code 32 is the offset before calibration, and the range on each side is the distance of the code 0 and code 63 holds from it (mean over the draws, least in brackets). Outside counts the draws whose offset lies beyond their own range. The sigma is the sample's (n - 1)." \
+            "" \
+            "| process | temperature | draws | mean, mV | sigma, mV | code 0 above code 32, mV (least) | code 63 below code 32, mV (least) | smaller side over sigma | step, mV (least to most) | outside |" \
+            "|---|---|---|---|---|---|---|---|---|---|"
+        foreach row $coverage {
+            dict with row {
+                lappend lines [format "| %s | %d C | %d | %.3f | %.3f | %.2f (%.2f) | %.2f (%.2f) | %.2f | %.3f (%.3f to %.3f) | %d |" \
+                    $process $temp $count $mean $sigma $up $least_up $down $least_down $ratio $step $least_step $most_step $outside]
+            }
+        }
     }
     if {[llength $failures] > 0} {
         lappend lines "" "Draws that gave no result, which count as failures of this run: [llength $failures]"
@@ -260,6 +334,7 @@ proc offset_drift::main {arguments} {
     set tables {}
     set nominals {}
     set failures {}
+    set held {}
     foreach {process corner} $corners {
         set log [file join $folder nominal_$process spec $bench $corner run.log]
         lappend nominals $process [draw 0 [read_sample $log]]
@@ -275,6 +350,7 @@ proc offset_drift::main {arguments} {
             }
             set draw [draw $seed $sample]
             lappend draws $draw
+            lappend held $process $sample
             set check "not run"
             set pair [dict get $calibrate_corners $process]
             if {$run ne "" && [lindex $pair 1] ne ""} {
@@ -301,7 +377,7 @@ proc offset_drift::main {arguments} {
         lappend header "calibrate codes read from: $run"
     }
     set channel [open $results w]
-    puts -nonewline $channel [results_text $header $tables $nominals $failures]
+    puts -nonewline $channel [results_text $header $tables $nominals $failures [coverage $held]]
     close $channel
     puts "wrote $results"
     if {[llength $failures] > 0} {

@@ -115,8 +115,12 @@ The project needs these tools on the machine: ngspice 45 with the OSDI models of
 | `make extract` | each layout's netlist from `signoff extract`, with each device's fingers merged back into one device (tcl/merge_fingers.tcl), which the benches simulate |
 | `make layout_png` | redraws doc/CELL_layout.png of each drawn cell from its built layout with KLayout (layout/png.py) |
 | `make comparator` | the comparator's block bench at ss_cold, printing its integration time |
-| `make block CELL=sika_ota CORNER=ss_hot` | a block bench, or a full-circuit bench such as calibrate, at one corner or crossing, on the schematics |
-| `make crossings` | every block bench and calibrate at the four crossings of doc/crossings.md |
+| `make block CELL=sika_ota CORNER=ss_hot` | a block bench, or a full-circuit bench such as calibrate, at one corner or crossing, on the drawn cells' extracted netlists and the other cells' schematics |
+| `make crossings` | every block bench, calibrate and step at the four crossings of doc/crossings.md |
+| `make trim-coverage` | the offset32 bench over 100 mismatch draws at tt and ff_cold: the trim range against the offset before calibration, into doc/trim_coverage.txt |
+| `make offset-drift` | the drift bench (benches/drift.sp) on ten draws at ss and ff, each held at -40 and 105 C: the code the search finds at each end and the offset with the other end's code, into doc/offset_drift.txt (CALIBRATE_RUN=folder compares the codes with a sign-off run's calibrate bench) |
+| `make offset-drift-sweep` | the same on 100 draws at ss and ff, with the trim coverage of each end, into doc/offset_drift_100.txt |
+| `make offset-split` | after offset-drift: the ss draws' change of offset from -40 to 105 C split among the input pair, the folding sinks, the PH1 switches, the trim DAC and the passives, into doc/offset_split.txt |
 | `make logic` | the logic's self-checking bench around the model and its reset test, in Icarus (tcl/logic.tcl) |
 | `make flow` | sika_cal through the kit's stock OpenROAD flow at 20 MHz, then its slack at the slow and fast corners with a 5% derate (tcl/flow.tcl) |
 | `make model-spectrum RUN=build/signoff/sika_track` | the model over 1024 coherent samples at each corner, with the parameters that the run's model bench fitted, into doc/model_spectrum.txt |

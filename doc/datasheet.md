@@ -95,7 +95,7 @@ The offset after calibration is the mean of the two holds after READY with a zer
 
 ![offset histogram](offset_histogram.png)
 
-The trim step and range come from the model bench's trim sweep (benches/model/trim.sp, codes 0, 8 ... 56, 63 in a static hold fixture, scaled to the circuit's feedback factor) on the same netlists in the same CI run. Code 0 moves the held output up and code 63 moves it down, so the range corrects an offset before calibration from minus the upward range to plus the downward one. The DAC's unit is a sixth of IREF (0.8 um by 4 um), which makes the step 1.67 times that of the first DAC (doc/notes/trim-coverage.md).
+The trim step and range come from the model bench's trim sweep (benches/model/trim.sp, codes 0, 8 ... 56, 63 in a static hold fixture, scaled to the circuit's feedback factor) on the same netlists in the same CI run. Code 0 moves the held output up and code 63 moves it down, so the range corrects an offset before calibration from minus the upward range to plus the downward one. The DAC's unit (0.8 um by 4 um) is a quarter of the current difference of a replica of the input pair driven by a fixed 14 mV, so it follows the input pair's gm and the output-referred step changes little with temperature: 1.12 times from -40 to 105 C at ss and 0.92 times at ff without mismatch, against 1.52 and 1.41 times with the earlier unit, a fixed share of IREF (doc/notes/offset-over-temperature.md).
 
 The spread of the offset before calibration comes from a bench of its own, benches/offset32.sp, which holds a zero input in calibration at code 32 with no search and reads codes 0 and 63 on the same draw. `make trim-coverage` ran it over 100 mismatch draws at tt and at ff_cold into doc/trim_coverage.txt (2026-12-25 06:50 to 07:27 UTC, the working tree of commit 5e446c1 with this DAC, three cells extracted), and 30 draws at ss_cold and ss_hot were run the same way by hand. At ss_cold one draw of the 30 found no operating point, so that corner's sigma is from 29 draws.
 
