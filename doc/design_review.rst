@@ -396,7 +396,9 @@ clone of commit 233ef61 and on copies of its run folders.
      - offset row at risk after a temperature change
      - The trim DAC's unit follows the input pair's gm through a replica
        pair (doc/notes/offset-over-temperature.md). On the ten draws at ss
-       and at ff the worst cross-held offset fell from 4.56 to 3.45 mV.
+       and at ff the worst cross-held offset fell from 4.56 to 3.45 mV,
+       but on 100 draws it reaches 6.37 mV at ff, so the fix is partial and
+       the row is open.
      - doc/offset_drift.txt and doc/offset_drift_100.txt from
        `make offset-drift` and `make offset-drift-sweep`; the offset_drift
        row itself stands in signoff/pending.
@@ -440,8 +442,11 @@ before the work and checked by the runs of the drift bench.
        the folding sinks' 0.26, and the PH1 switches' and the passives'
        almost nothing. A step that follows gm cancels the pair's
        threshold part and not its current-factor part, so the worst left
-       is about 2.5 mV by estimate and 3.45 mV measured on twenty draws;
-       the 2 mV aim is out of reach with one trim law.
+       is about 2.5 mV by estimate and 3.45 mV measured on twenty draws.
+       On 100 draws a step following gm leaves 6.37 mV at ff, where the
+       largest offsets grow with heat, and the best single law about
+       4.5 mV by estimate: neither the 2 mV aim nor the 4 mV row holds with
+       one trim law and a start-up calibration.
      - doc/notes/offset-over-temperature.md and doc/offset_split.txt.
    * - Y2
      - The row needs the code from each end, which the calibrate bench would

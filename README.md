@@ -115,7 +115,7 @@ The project needs these tools on the machine: ngspice 45 with the OSDI models of
 | `make extract` | each layout's netlist from `signoff extract`, with each device's fingers merged back into one device (tcl/merge_fingers.tcl), which the benches simulate |
 | `make layout_png` | redraws doc/CELL_layout.png of each drawn cell from its built layout with KLayout (layout/png.py) |
 | `make comparator` | the comparator's block bench at ss_cold, printing its integration time |
-| `make block CELL=sika_ota CORNER=ss_hot` | a block bench, or a full-circuit bench such as calibrate, at one corner or crossing, on the drawn cells' extracted netlists and the other cells' schematics |
+| `make block CELL=sika_ota CORNER=ss_hot` | a block bench on the cell's schematic, or a full-circuit bench such as calibrate on the drawn cells' extracted netlists and the other cells' schematics, at one corner or crossing |
 | `make crossings` | every block bench, calibrate and step at the four crossings of doc/crossings.md |
 | `make trim-coverage` | the offset32 bench over 100 mismatch draws at tt and ff_cold: the trim range against the offset before calibration, into doc/trim_coverage.txt |
 | `make offset-drift` | the drift bench (benches/drift.sp) on ten draws at ss and ff, each held at -40 and 105 C: the code the search finds at each end and the offset with the other end's code, into doc/offset_drift.txt (CALIBRATE_RUN=folder compares the codes with a sign-off run's calibrate bench) |

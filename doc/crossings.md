@@ -1,6 +1,6 @@
 # Crossing corners
 
-sika-track is signed off at four locked corners: tt, ss_hot (ss, 1.08 V, 105 C, wcs passives), ss_cold (ss, 1.08 V, -40 C, wcs) and ff_cold (ff, 1.32 V, -40 C, bcs). They tie slow transistors to low supply and slow passives, and fast transistors to high supply, cold and fast passives. The specification's supply and temperature ranges and the kit's passive corners also allow the four crossings below, which those corners leave out. Every block bench and one full-circuit bench was run once at each of them, outside CI.
+sika-track is signed off at four locked corners: tt, ss_hot (ss, 1.08 V, 105 C, wcs passives), ss_cold (ss, 1.08 V, -40 C, wcs) and ff_cold (ff, 1.32 V, -40 C, bcs). They tie slow transistors to low supply and slow passives, and fast transistors to high supply, cold and fast passives. The specification's supply and temperature ranges and the kit's passive corners also allow the four crossings below, which those corners leave out. Every block bench and two full-circuit benches, calibrate and step, were run once at each of them, outside CI.
 
 ## Corners
 
@@ -20,11 +20,13 @@ The corners are read from the project's copy of the locked limits, and the cross
 
 ## Benches
 
-sika_bootswitch, sika_clockgen, sika_comparator and sika_ota each run their own block bench. sika_sampler and sika_trimdac have none, and the calibrate bench covers both. At 0.78 us it is the shortest full-circuit bench (step runs 0.9 us, stress 1.0 us and the sine 3.8 us), and the only short one that moves the trim code. Its search sets every DAC bit in turn, and every hold passes through the sampler's calibration short, top-plate switches and output short. `tclsh tcl/block.tcl calibrate CORNER` builds the deck as `signoff sim --schematic` does, with every leaf cell and the logic through d_cosim, and runs the bench's post script.
+sika_bootswitch, sika_clockgen, sika_comparator, sika_ota and sika_sampler each run their own block bench. sika_trimdac has none, and the calibrate bench covers it. At 0.78 us it is the shortest full-circuit bench (step runs 0.9 us, stress 1.0 us and the sine 3.8 us), and the only short one that moves the trim code. Its search sets every DAC bit in turn, and every hold passes through the sampler's calibration short, top-plate switches and output short. `tclsh tcl/block.tcl calibrate CORNER` builds the deck as `signoff sim` does, with the drawn cells' extracted netlists, the other cells' schematics and the logic through d_cosim, and runs the bench's post script.
 
 The runner adds one `wrdata` of OUTP and OUTN to its copy of the calibrate deck. The held OUTP-OUTN of the six search holds (clock edges 2 to 7) is fitted against their trial codes, which gives the output-referred trim step and the largest distance of a hold from the line. The trim range is taken as 32 steps to either side of code 32.
 
-Note that every run is schematic and without mismatch. The OTA runs as its schematic too, although signoff now simulates the drawn OTA extracted, and the offset row's ten seeds were not run at the crossings.
+The step bench holds the settling row. It runs as signoff runs it, from fixed CAL and trim sources with no logic, and `tclsh tcl/block.tcl step CORNER` reads settle_ns and the drift of the long hold from its post script.
+
+Every run is without mismatch, and the offset row's ten seeds were not run at the crossings. In the full-circuit benches (calibrate and step) the drawn cells (sika_ota, sika_sampler, sika_bootswitch) run from their extracted netlists, as signoff runs them, and the other cells from their schematics. The block benches run every cell from its schematic, so the sampler's top-plate load at the crossings leaves out the drawn wiring that its own sign-off measures.
 
 ## Limits held
 
@@ -38,6 +40,7 @@ Note that every run is schematic and without mismatch. The OTA runs as its schem
 | | integration at 1 mV | at most 1 ns (sika-track architecture, Budgets) |
 | sika_ota | hold-loop and CMFB-loop phase margin | at least 50 deg (stability rows) |
 | | DC gain at VCM | at least 62 dB (sika-track architecture, Budgets) |
+| step | settle_ns | at most 20 ns (settling row) |
 | calibrate | offset after calibration | within 4 mV (offset row) |
 | | READY | within 32 cycles (ready row) |
 | | trim-bit edges a cycle, shortest PH1D and PH1C pulse share | at most 1, at least 0.95 (project rows) |
@@ -45,45 +48,49 @@ Note that every run is schematic and without mismatch. The OTA runs as its schem
 
 ## Results
 
-The figures come from one run, `make crossings` on 2026-12-24 (started 16:44 UTC, 14 min with three runs at a time), on commit 3827d6f. The working tree differed from it only in the runner itself and in sign-off tables that these runs do not use. Every one of the 20 runs finished, and build/crossings/results.txt holds all their figures.
+The figures come from one run, `make crossings` on 2026-12-25 (started 17:31 UTC, 8 min with three runs at a time), on a clean clone of commit a32d638 whose working tree differed only in doc/trim_coverage.txt. Every one of the 28 runs finished, and build/crossings/results.txt holds all their figures. The block benches and their cells are the same as in the run of 2026-12-24 except sika_bootswitch, which has changed since, and sika_sampler, which has a bench now; the sika_clockgen, sika_comparator and sika_ota figures came out as they did then.
 
 | block or bench | crossing | figures that matter | met |
 |---|---|---|---|
-| sika_bootswitch | ff_hot_low | Ron 26.8, 28.9, 31.0 ohm, spread 4.2 ohm, stress 0.965, SFDR 126 dB | yes |
-| sika_bootswitch | ss_cold_high | Ron 17.4, 19.1, 20.7 ohm, spread 3.3 ohm, stress 0.979, SFDR 127 dB | yes |
-| sika_bootswitch | ss_hot_bcs | Ron 32.6, 35.9, 39.3 ohm, spread 6.8 ohm, stress 0.974, SFDR 119 dB | yes |
-| sika_bootswitch | ff_cold_wcs | Ron 15.8, 17.0, 18.1 ohm, spread 2.3 ohm, stress 0.970, SFDR 131 dB | yes |
+| sika_bootswitch | ff_hot_low | Ron 25.3, 26.7, 28.3 ohm, spread 3.0 ohm, stress 0.959, SFDR 129 dB | yes |
+| sika_bootswitch | ss_cold_high | Ron 16.3, 17.3, 18.5 ohm, spread 2.2 ohm, stress 0.971, SFDR 127 dB | yes |
+| sika_bootswitch | ss_hot_bcs | Ron 30.7, 33.0, 35.8 ohm, spread 5.1 ohm, stress 0.965, SFDR 122 dB | yes |
+| sika_bootswitch | ff_cold_wcs | Ron 15.0, 15.7, 16.5 ohm, spread 1.6 ohm, stress 0.961, SFDR 139 dB | yes |
 | sika_clockgen | ff_hot_low | PH1D fall after PH1 0.72 ns, PH2 fall after CLK 0.55 ns, hold 23.41 ns, pulses 4 and 7 | yes |
 | sika_clockgen | ss_cold_high | PH1D fall after PH1 0.62 ns, PH2 fall after STROBE 3.59 ns, hold 23.59 ns, pulses 4 and 7 | yes |
-| sika_clockgen | ss_hot_bcs | PH1D fall after PH1 1.06 ns, PH2 fall after CLK 0.81 ns, PH1 group rise after PH2 0.85 ns, hold 22.61 ns, pulses 4 and 7 | yes |
+| sika_clockgen | ss_hot_bcs | PH1D fall after PH1 1.06 ns, PH2 fall after CLK 0.81 ns, PH1 group rise after PH2 0.71 ns, hold 22.61 ns, pulses 4 and 7 | yes |
 | sika_clockgen | ff_cold_wcs | PH2 fall after CLK 0.36 ns, PH1B fall after PH2 0.28 ns, PH2 rise after PH1D 0.31 ns, PH2 fall after STROBE 2.79 ns, pulses 4 and 7 | yes |
 | sika_comparator | ff_hot_low | 4 right, integration 0.76 ns, 488 nA in normal mode | yes |
 | sika_comparator | ss_cold_high | 4 right, integration 0.42 ns | yes |
 | sika_comparator | ss_hot_bcs | 4 right, integration 0.90 ns, decision 1.19 ns | yes |
 | sika_comparator | ff_cold_wcs | 4 right, integration 0.35 ns | yes |
-| sika_ota | ff_hot_low | gain 61.4 dB, margins 77.3 and 89.4 deg | no, gain |
-| sika_ota | ss_cold_high | gain 69.4 dB, margins 78.9 and 90.4 deg | yes |
+| sika_ota | ff_hot_low | gain 61.4 dB, margins 77.3 and 89.5 deg | no, gain |
+| sika_ota | ss_cold_high | gain 69.4 dB, margins 78.9 and 91.3 deg | yes |
 | sika_ota | ss_hot_bcs | gain 58.7 dB, margins 74.8 and 89.1 deg, sink VDS 0.208 V, top VSD 0.129 V | no, gain |
-| sika_ota | ff_cold_wcs | gain 69.8 dB, margins 78.8 and 109.6 deg | yes |
-| calibrate | ff_hot_low | offset -0.47 mV, READY 9, edges 1, pulse share 0.9999, step 0.632 mV, range 20.2 mV | yes |
-| calibrate | ss_cold_high | offset 0.09 mV, READY 9, edges 1, pulse share 1.0000, step 0.379 mV, range 12.1 mV | no, range |
-| calibrate | ss_hot_bcs | offset -0.43 mV, READY 9, edges 1, pulse share 0.9999, step 0.576 mV, range 18.4 mV | no, range |
-| calibrate | ff_cold_wcs | offset 0.11 mV, READY 9, edges 1, pulse share 0.9999, step 0.442 mV, range 14.1 mV | no, range |
+| sika_ota | ff_cold_wcs | gain 69.8 dB, margins 78.8 and 112.4 deg | yes |
+| sika_sampler | all four | top-plate load 15.5 to 15.7 fF a side on the schematic, the sides equal | yes |
+| step | ff_hot_low | settle_ns 14.06 ns, drift of the long hold 0.24 mV/us | yes |
+| step | ss_cold_high | settle_ns 11.43 ns, drift 0.02 mV/us | yes |
+| step | ss_hot_bcs | settle_ns 18.94 ns, drift 0.12 mV/us | yes |
+| step | ff_cold_wcs | settle_ns 13.97 ns, drift 0.01 mV/us | yes |
+| calibrate | ff_hot_low | offset -0.57 mV, READY 9, edges 1, pulse share 1.0000, step 0.759 mV, range 24.3 mV | yes |
+| calibrate | ss_cold_high | offset 0.18 mV, READY 9, edges 1, pulse share 1.0000, step 0.733 mV, range 23.5 mV | yes |
+| calibrate | ss_hot_bcs | offset -0.42 mV, READY 9, edges 1, pulse share 0.9999, step 0.563 mV, range 18.0 mV | no, range |
+| calibrate | ff_cold_wcs | offset 0.26 mV, READY 9, edges 1, pulse share 1.0000, step 1.011 mV, range 32.4 mV | no, step |
 
-The bootswitch's hold droop was 0.0625 mV/us at most. The clock generator came closest to a limit at ff_cold_wcs, where PH2 fell 0.36 ns after CLK (at least 0.3) and PH1B 0.28 ns after PH2 (at least 0.2), as at ff_cold in its block note. The calibrate supply current was 1.01 to 1.13 mA, against a row that holds at typical only.
+The step settles latest at ss_hot_bcs, 18.94 ns against the 20 ns row and later than every locked corner, and the README names this crossing beside the settling row. The same runner on a clean clone of commit 28ef55a, whose DAC unit was a fixed share of IBIAS, gave 19.46 ns at ss_hot_bcs and 14.49 ns at ff_hot_low (2026-12-25, started 15:37 UTC). The bootswitch's hold droop was 0.0375 mV/us at most. The clock generator came closest to a limit at ff_cold_wcs, where PH2 fell 0.36 ns after CLK (at least 0.3) and PH1B 0.28 ns after PH2 (at least 0.2), as at ff_cold in its block note. The calibrate supply current was 1.16 to 1.30 mA, against a row that holds at typical only.
 
 ## Misses
 
-Both budgets are missed at a locked corner too, so neither miss is new at the crossings, although ss_hot_bcs gives the lowest gain. The reference runs are `tclsh tcl/block.tcl sika_ota CORNER` and `tclsh tcl/block.tcl calibrate CORNER` on 2026-12-24, on circuits unchanged since commit 9d7eaab.
+The OTA's gain budget is missed at a locked corner too, so its misses are not new at the crossings, although ss_hot_bcs gives the lowest gain. The reference runs are `tclsh tcl/block.tcl sika_ota CORNER` on 2026-12-24, on the OTA unchanged since commit 9d7eaab.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | OTA DC gain at VCM, dB | 65.2 | 60.9 | 64.8 | 69.0 |
-| trim range each way, mV | 15.9 | 18.2 | 12.0 | 14.3 |
 
 - The OTA's gain at VCM falls to 58.7 dB at ss_hot_bcs, 2.2 dB under ss_hot. The booster references are rppd drops, so with bcs resistors the folding sinks' VDS falls from 0.251 to 0.208 V and the top devices' VSD from 0.155 to 0.129 V (the same bench at ss_hot). The sinks were sized about 50 mV above VDSAT at ss_hot, so bcs leaves them at the edge of saturation and the output resistance that the boosters multiply drops.
 - At ff_hot_low the gain is 61.4 dB, 7.6 dB under ff_cold. Low supply and heat both cost gain. Between ss_cold and ss_cold_high the supply alone is worth 4.6 dB, and between ss_cold and ss_hot the temperature alone is worth 3.8 dB.
-- The trim range is smallest in the cold, 12.1 mV at ss_cold_high against 12.0 at ss_cold. The step is the DAC's unit current, a fixed share of IBIAS, over the input pair's gm. It follows temperature closely (0.377 mV at ss_cold, 0.570 at ss_hot, a ratio of 1.51 against 1.62 for the absolute temperatures), as a pair near weak inversion would, and hardly the supply or the passives. The least range is therefore at -40 C and at ss rather than ff (0.377 against 0.448 mV), not at ff_cold where the budget places it, and no corner reaches 19 mV. The step stays under 1.0 mV everywhere (0.632 mV at most, at ff_hot_low).
+- The trim budget holds the step to 1.0 mV at ss_hot and the range to 19 mV each way at ff_cold, and the crossings are judged against both. The DAC's unit now follows the input pair's gm, so the step hardly moves with temperature and follows the process and the resistors instead: it is largest at ff_cold_wcs (1.011 mV, where the wcs rppd that sets the replica's 14 mV adds to the fast corner) and smallest at ss_hot_bcs (0.563 mV, range 18.0 mV). With the fixed unit the same crossings gave 1.047 mV at ff_hot_low and 20.3 mV of range at ss_cold_high (run on 28ef55a above). The offset before calibration spreads least at the slow corners (2.6 mV sigma at ss against 3.6 at ff_cold, doc/offset_drift_100.txt), so 18.0 mV is still about 7 sigma there.
 
 ## Further runs at the 105 C crossings
 

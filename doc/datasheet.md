@@ -97,16 +97,18 @@ The offset after calibration is the mean of the two holds after READY with a zer
 
 The trim step and range come from the model bench's trim sweep (benches/model/trim.sp, codes 0, 8 ... 56, 63 in a static hold fixture, scaled to the circuit's feedback factor) on the same netlists in the same CI run. Code 0 moves the held output up and code 63 moves it down, so the range corrects an offset before calibration from minus the upward range to plus the downward one. The DAC's unit (0.8 um by 4 um) is a quarter of the current difference of a replica of the input pair driven by a fixed 14 mV, so it follows the input pair's gm and the output-referred step changes little with temperature: 1.12 times from -40 to 105 C at ss and 0.92 times at ff without mismatch, against 1.52 and 1.41 times with the earlier unit, a fixed share of IREF (doc/notes/offset-over-temperature.md).
 
-The spread of the offset before calibration comes from a bench of its own, benches/offset32.sp, which holds a zero input in calibration at code 32 with no search and reads codes 0 and 63 on the same draw. `make trim-coverage` ran it over 100 mismatch draws at tt and at ff_cold into doc/trim_coverage.txt (2026-12-25 06:50 to 07:27 UTC, the working tree of commit 5e446c1 with this DAC, three cells extracted), and 30 draws at ss_cold and ss_hot were run the same way by hand. At ss_cold one draw of the 30 found no operating point, so that corner's sigma is from 29 draws.
+The spread of the offset before calibration comes from benches of their own, which hold a zero input in calibration at code 32 with no search and read codes 0 and 63 on the same draw. `make trim-coverage` ran benches/offset32.sp over 100 mismatch draws at tt and at ff_cold into doc/trim_coverage.txt (2026-12-25 16:56 to 17:26 UTC, commit a32d638, three cells extracted), and `make offset-drift-sweep` ran benches/drift.sp, which holds the same codes at -40 C and at 105 C, over 100 draws at ss into doc/offset_drift_100.txt (runs started 16:33 UTC on commit b6be1b0, the same circuit without the DAC's nodesets in the benches). One ss draw of those 100 found no operating point at 105 C, so the ss sigmas are from 99 draws.
 
-| corner | step, mV per code | code 0 above code 32, mV | code 63 below code 32, mV | sigma before calibration, mV (draws) | smaller side of the range over sigma |
+| corner | step, mV per code (mean) | code 0 above code 32, mV | code 63 below code 32, mV | sigma before calibration, mV (draws) | smaller side of the range over sigma |
 |---|---|---|---|---|---|
-| tt | 0.823 | 26.38 | 25.57 | 2.89 (100) | 8.9 |
-| ss_cold | 0.606 | 19.41 | 18.81 | 2.68 (29) | 7.0 |
-| ss_hot | 0.922 | 29.56 | 28.66 | 2.22 (30) | 12.9 |
-| ff_cold | 0.747 | 23.94 | 23.21 | 3.57 (100) | 6.5 |
+| tt | 0.740 | 23.67 | 22.95 | 2.93 (100) | 7.8 |
+| ss_cold | 0.606 | 19.39 | 18.79 | 2.58 (99) | 7.3 |
+| ss_hot | 0.676 | 21.62 | 20.95 | 2.63 (99) | 8.0 |
+| ff_cold | 0.864 | 27.64 | 26.81 | 3.56 (100) | 7.5 |
 
-The smaller side of the range is at least 6.5 sigma at every corner, against 3.4 with the first DAC, and no draw of the 259 lay outside its own range. The step at ss_hot is 0.92 mV, within the 1.0 mV budget. After calibration the worst offset over the ten seeds of each corner is -1.11 mV (ss_hot seed 3), 1.2 of that corner's steps and inside the 4 mV limit. The seeds are new draws against the earlier runs, because signoff numbers the devices of the extracted cells afresh.
+The smaller side of the range is at least 7.3 sigma at every corner, and at no corner did a draw lie outside its own range (398 draws in all, the 99 ss draws counted at both temperatures). The step at ss_hot is 0.58 to 0.77 mV over the draws, within the 1.0 mV budget; at ff_cold it reaches 1.02 mV on one draw of 100. The step no longer grows with temperature as the fixed unit's did (0.61 to 0.92 mV from ss_cold to ss_hot before), so the range at ss_cold is now the same as before and the range at ss_hot smaller.
+
+The code that the search finds at one temperature does not hold over the whole range on every draw: with the code found at the other end, the offset reaches 6.37 mV on one ff draw of 100 and stays within 3.91 mV on the 99 ss draws (doc/offset_drift_100.txt). The specification's offset row is for a calibration at the temperature of use, and it is met at every corner; over temperature the stage is to be calibrated again (doc/notes/offset-over-temperature.md).
 
 ## Noise, supply current and margins
 

@@ -77,14 +77,29 @@ Every cross-held offset is now within 4 mV, the worst 3.45 mV against 4.56 befor
 
 The held common mode after a cold start falls with the DAC's smaller current at ss_hot: the startup bench at ss_hot without mismatch read 12.69 mV against 18.68 mV in the CI run of commit 056b0f6 (`tclsh tcl/block.tcl startup ss_hot` on the working tree with the new DAC, 2026-12-25).
 
+## On 100 draws
+
+`make offset-drift-sweep` ran the same bench on 100 draws at ss and at ff (commit b6be1b0, whose benches had no nodesets for the DAC yet; runs started 2026-12-25 16:33 UTC, five at a time; doc/offset_drift_100.txt). One ss draw of the 200 (seed 53) found no operating point at 105 C and counts as a failure of that run; the same draw, rerun alone with the nodesets that commit a32d638 added to every full-circuit bench, finished, with -1.29 and +0.08 mV in normal mode at code 32 at -40 and 105 C.
+
+| process | draws | worst cross-held offset, mV | draws beyond 3 mV | draws beyond 4 mV |
+|---|---|---|---|---|
+| ss | 99 | -3.91 (seed 39, 105 C with the -40 C code 38) | 9 | 0 |
+| ff | 100 | +6.37 (seed 39, -40 C with the 105 C code 13) | 15 | 5 |
+
+The ten-draw figure was optimistic. At ff the draws with the largest offsets grow with heat in proportion: seed 39 reads -9.65 mV at -40 C and -13.98 mV at 105 C in normal mode at code 32, 1.45 times, and a step that no longer grows leaves the difference. The same draw at ss moves the other way, from +3.39 to -0.13 mV. The estimate of the section above, run on these draws' normal32, puts the best single law at a step growing about 1.0 times from -40 to 105 C at ss (3.73 mV) and 1.2 to 1.3 times at ff (2.9 mV). Both DACs measured here grow their step 0.1 to 0.2 times less at ff than at ss (1.52 and 1.41 with the fixed unit, 1.12 and 0.92 with the replica), so a design of either kind gives ss or ff its best law but not both; balanced, the estimate leaves about 4.5 mV on the worst of the 200 draws. The offset row's 4 mV does not hold over temperature on 100 draws with a start-up calibration and one trim law. What would: an input pair whose current-factor mismatch is smaller (longer than 0.13 um, with the OTA's revision), or a calibration that is run again when the temperature has moved.
+
+The same sweep gives the trim coverage at both ends (doc/offset_drift_100.txt): the smaller side of the range is 7.27 sigma of the offset before calibration at ss and -40 C, 7.98 at ss and 105 C and 7.54 at ff and -40 C, and 4.91 at ff and 105 C, where the offset before calibration spreads 5.02 mV sigma against 3.56 at -40 C. ff at 105 C is not a locked corner; it stands in the note, not in a row.
+
 ## Attempts
 
-1. The design above (W/L 160 replica, NMOS mirrors 8 um by 8 um): ss 3.25 mV, ff 3.45 mV at worst.
+1. The design above (W/L 160 replica, NMOS mirrors 8 um by 8 um), the one committed: ss 3.25 mV and ff 3.45 mV at worst on ten draws, 3.91 and 6.37 mV on 100.
 2. The same with the subtraction mirrors four times the area (NMOS 16 by 16 um, PMOS 32 by 8 um), to narrow the step's spread (`make offset-drift` on a copy with four runs at a time, 2026-12-25, runs started 16:14 UTC, results written 16:24 UTC): the steps at ss spread 0.51 to 0.73 mV against 0.49 to 0.73, and the worst cross-held offsets were 3.29 and 3.44 mV. The mirrors were not what spreads the step, so the larger ones were not kept.
 
-The cross-held offset is met on the twenty draws, but the margin is thin: the input pair's own drift, 1.2 mV rms at ss and 1.5 at ff, stays whatever the trim does, and a wider sample will hold draws beyond 4 mV unless the pair itself moves less. The pair's current-factor mismatch is the lever: a longer input pair (the 2 nm length spread is 1.5% of 0.13 um) belongs to the OTA's revision, as does the CMFB replica that follows the DAC's total current (review Y3), since the OTA is drawn and both touch it.
+3. A step that grows a little with heat, to give ff more of the law it wants: a fifth of the 14 mV resistor in rsil (3100 ppm/K) instead of rppd, 5.44 um of rppd and 50.5 um of rsil at 0.5 um, the same 14 mV at 27 C. It ran on copies of the run folders of the six worst draws of the sweep at ff (seeds 25, 37, 39, 62, 69, 88) and the four worst at ss (seeds 14, 39, 62, 88) with only the DAC changed (2026-12-25, about 17:45 UTC). The step grew 0.97 to 1.00 times from -40 to 105 C at ff, against 0.92, and the worst cross-held offsets on those draws fell at ff from 6.37 to 4.82 mV (seed 62, 105 C with the -40 C code) and at ss from 3.91 to 3.61 mV; three ff draws of the ten stayed beyond 4 mV (4.03, 4.64, 4.82). It was not taken into the design: it misses the row as well, on fewer draws than the rest of the work was run on, and the estimate above shows no single law that meets it.
+
+On the first ten draws the cross-held offset was met, but the margin was thin: the input pair's own drift, 1.2 mV rms at ss and 1.5 at ff, stays whatever the trim does, and a wider sample will hold draws beyond 4 mV unless the pair itself moves less. The pair's current-factor mismatch is the lever: a longer input pair (the 2 nm length spread is 1.5% of 0.13 um) belongs to the OTA's revision, as does the CMFB replica that follows the DAC's total current (review Y3), since the OTA is drawn and both touch it.
 
 ## Not done
 
-- The offset_drift row is not in signoff/sika_track.toml. The derived codes are not yet shown equal to the codes that the calibrate bench prints (see doc/offset_drift.txt, where the comparison with a sign-off run stands), and its twenty runs of about 125 s would not fit the 9 000 s budget of one CI run, which is already missed. The row stands in signoff/pending.
+- The offset_drift row is not in signoff/sika_track.toml. It is missed at ff on 100 draws, its derived codes are compared with the calibrate bench's in doc/offset_drift.txt, and its twenty runs of about 125 s would not fit the 9 000 s budget of one CI run, which is already missed. The row stands in signoff/pending with its best figure.
 - The CMFB replica still does not follow the DAC's total current (Y3); the new DAC's current at ss_hot is smaller than before, which is why the cold-start common mode fell there.
