@@ -455,8 +455,11 @@ before the work and checked by the runs of the drift bench.
      - run time, and a corner that does not exist
      - benches/drift.sp holds codes 32, 0 and 63 at both temperatures in one
        run and tcl/offset_drift.tcl derives the codes. The derived codes are
-       compared with the calibrate bench's in doc/offset_drift.txt; until
-       they are shown equal on the ten draws at ss the row is not built.
+       compared with the calibrate bench's in doc/offset_drift.txt: against
+       the CI run named in the README they are equal on 3 of the ten draws
+       at ss, and the search's code is one or two higher on the others, so
+       the row is not built; a bench that holds each bit's code and takes
+       the comparator's decision is the next step.
      - doc/offset_drift.txt; the row stands in signoff/pending.
    * - Y3
      - The CMFB replica is a fixed share of IBIAS and ignores the DAC's

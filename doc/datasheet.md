@@ -44,53 +44,53 @@ sika_cal (rtl/sika_cal.sv) has the pins clk, rst_n, cmp, trim[5:0], cal and read
 
 ## Characteristics
 
-The figures come from the CI run of commit 06b90b6 (2026-12-25, build/signoff/sika_track of a clean clone). The CI run of commit 056b0f6, which the README names and which has the same netlists, gave the same tables: `make datasheet` on its run left this file unchanged, and the plots' data written from it differed only in the lines that name the run. Both runs cover the four corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives), ss_hot (ss, 1.08 V, 105 C, wcs) and ff_cold (ff, 1.32 V, -40 C, bcs). Rows at 105 C were run at tt, ss_hot and ff_cold. Every full-circuit figure simulates the OTA, the sampler and the four bootstrapped switches extracted from their drawn layouts, with the other blocks as schematics and, where the bench runs the search, the logic through d_cosim, and without mismatch. The model bench's figures are block runs on the same netlists at the same corner. min and max name their corner, and typ is tt. The noise is an estimate from .noise in hold plus the sampled kT/C, because ngspice has no periodic noise analysis.
+The figures come from the CI run of commit 4491953 (2026-12-25, build/signoff/sika_track of a clean clone in /tmp), which the README names; `make datasheet` wrote the tables from it. The run covers the four corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives), ss_hot (ss, 1.08 V, 105 C, wcs) and ff_cold (ff, 1.32 V, -40 C, bcs). Rows at 105 C were run at tt, ss_hot and ff_cold. Every full-circuit figure simulates the OTA, the sampler and the four bootstrapped switches extracted from their drawn layouts, with the other blocks as schematics and, where the bench runs the search, the logic through d_cosim, and without mismatch. The model bench's figures are block runs on the same netlists at the same corner. min and max name their corner, and typ is tt. The noise is an estimate from .noise in hold plus the sampled kT/C, because ngspice has no periodic noise analysis.
 
 <!-- corner_table: characteristics -->
 | parameter | min | typ | max | unit | bench |
 |---|---|---|---|---|---|
-| gain, held over source amplitude | 0.9982 (ss_hot) | 0.9991 | 0.9994 (ff_cold) |  | sine |
-| SFDR, 9.0625 MHz, 0.8 Vpp, 64 samples | 81.66 (ss_hot) | 100.5 | 100.5 (tt) | dBc | sine |
-| settling to 0.1% of a 0.4 V step | 12.62 (ff_cold) | 14.91 | 16.36 (ss_hot) | ns | step |
-| drift of the stretched hold after settling | 0.0073 (ff_cold) | 0.01 | 1.018 (ss_cold) | mV/us | step |
+| gain, held over source amplitude | 0.9981 (ss_hot) | 0.9991 | 0.9994 (ff_cold) |  | sine |
+| SFDR, 9.0625 MHz, 0.8 Vpp, 64 samples | 78.94 (ss_hot) | 98.57 | 98.57 (tt) | dBc | sine |
+| settling to 0.1% of a 0.4 V step | 12.77 (ff_cold) | 14.65 | 15.88 (ss_hot) | ns | step |
+| drift of the stretched hold after settling | 0.0059 (ff_cold) | 0.0115 | 1.034 (ss_cold) | mV/us | step |
 | READY after the release of reset | 9 (tt) | 9 | 9 (ff_cold) | cycles | calibrate |
-| supply current after calibration | 1.098 (ss_cold) | 1.177 | 1.258 (ff_cold) | mA | calibrate |
-| droop of a held sample at 105 C | 0.0051 (ff_cold) | 0.023 | 1.072 (ss_hot) | mV/us | droop |
-| output noise at 105 C, estimate | 190.9 (ss_hot) | 196.3 | 206.3 (ff_cold) | uV rms | noise |
-| of which hold, from .noise | 161.9 (ss_hot) | 165.0 | 173.3 (ff_cold) | uV rms | noise |
+| supply current after calibration | 1.135 (ss_cold) | 1.222 | 1.308 (ff_cold) | mA | calibrate |
+| droop of a held sample at 105 C | 0.0044 (ff_cold) | 0.0255 | 1.171 (ss_hot) | mV/us | droop |
+| output noise at 105 C, estimate | 192.1 (ss_hot) | 197.3 | 207.3 (ff_cold) | uV rms | noise |
+| of which hold, from .noise | 163.2 (ss_hot) | 166.2 | 174.5 (ff_cold) | uV rms | noise |
 | of which sampled kT/C | 101.3 (ss_hot) | 106.2 | 112.0 (ff_cold) | uV rms | noise |
-| hold share of the feedback switches | 15.15 (ff_cold) | 15.75 | 17.66 (ss_hot) | uV rms | noise |
-| hold share of the trim DAC | 28.88 (ss_hot) | 31.01 | 33.31 (ff_cold) | uV rms | noise |
-| hold share of the OTA and the rest | 158.3 (ss_hot) | 161.3 | 169.3 (ff_cold) | uV rms | noise |
+| hold share of the feedback switches | 15.16 (ff_cold) | 15.76 | 17.67 (ss_hot) | uV rms | noise |
+| hold share of the trim DAC | 27.31 (ss_hot) | 29.53 | 31.8 (ff_cold) | uV rms | noise |
+| hold share of the OTA and the rest | 159.9 (ss_hot) | 162.8 | 170.9 (ff_cold) | uV rms | noise |
 | feedback factor in hold | 0.941 (ff_cold) | 0.9434 | 0.946 (ss_hot) |  | noise |
-| hold-loop phase margin | 73.35 (ff_cold) | 75.17 | 77.4 (ss_cold) | deg | loop |
-| hold-loop crossover | 107.7 (ss_hot) | 142.8 | 189.4 (ff_cold) | MHz | loop |
-| CMFB-loop phase margin | 88.29 (tt) | 88.29 | 88.63 (ss_cold) | deg | loop |
-| OTA DC gain at VCM | 61.17 (ss_hot) | 65.74 | 69.67 (ff_cold) | dB | loop |
-| OTA DC gain at VCM +-0.2 V | 47.46 (ss_hot) | 62.3 | 68.33 (ff_cold) | dB | loop |
-| output common mode 2 us after power-up | 3.495 (ss_cold) | 14.1 | 18.68 (ss_hot) | mV | startup |
+| hold-loop phase margin | 73.1 (ff_cold) | 75.38 | 77.44 (ss_cold) | deg | loop |
+| hold-loop crossover | 107.9 (ss_hot) | 143.0 | 189.2 (ff_cold) | MHz | loop |
+| CMFB-loop phase margin | 88.29 (tt) | 88.29 | 88.64 (ss_cold) | deg | loop |
+| OTA DC gain at VCM | 60.57 (ss_hot) | 65.48 | 69.91 (ff_cold) | dB | loop |
+| OTA DC gain at VCM +-0.2 V | 46.91 (ss_hot) | 61.99 | 68.57 (ff_cold) | dB | loop |
+| output common mode 2 us after power-up | 3.959 (ss_cold) | 11.76 | 15.02 (ff_cold) | mV | startup |
 | bootstrapped-switch device stress | 0.9567 (ff_cold) | 0.9575 | 0.9695 (ss_cold) | of VDD | stress |
-| OTA gain-bandwidth in hold | 113.9 (ss_hot) | 151.0 | 199.8 (ff_cold) | MHz | model |
+| OTA gain-bandwidth in hold | 114.1 (ss_hot) | 151.2 | 199.6 (ff_cold) | MHz | model |
 | input switch Ron at VCM | 15.6 (ff_cold) | 20.69 | 31.78 (ss_hot) | ohm | model |
-| trim step, output-referred | 0.6055 (ss_cold) | 0.8226 | 0.9219 (ss_hot) | mV | model |
-| trim range, code 0 above code 32 | 19.41 (ss_cold) | 26.38 | 29.56 (ss_hot) | mV | model |
-| trim range, code 63 below code 32 | 18.81 (ss_cold) | 25.57 | 28.66 (ss_hot) | mV | model |
-| offset at code 32, no mismatch | -0.679 (ss_hot) | -0.5974 | -0.4595 (ss_cold) | mV | model |
+| trim step, output-referred | 0.5836 (ss_cold) | 0.7178 | 0.8377 (ff_cold) | mV | model |
+| trim range, code 0 above code 32 | 18.7 (ss_cold) | 23 | 26.87 (ff_cold) | mV | model |
+| trim range, code 63 below code 32 | 18.13 (ss_cold) | 22.3 | 26.05 (ff_cold) | mV | model |
+| offset at code 32, no mismatch | -0.5958 (ff_cold) | -0.5202 | -0.4434 (ss_cold) | mV | model |
 | delay of the sampled input after CLK rises | 0.0332 (ff_cold) | 0.0883 | 0.2118 (ss_cold) | ns | model |
-| model against transistors, 16 samples | 0.306 (ff_cold) | 0.367 | 0.5284 (ss_hot) | mV | model |
+| model against transistors, 16 samples | 0.3057 (ff_cold) | 0.3685 | 0.5283 (ss_hot) | mV | model |
 <!-- end -->
 
 ## Offset and trim
 
-The offset after calibration is the mean of the two holds after READY with a zero input, in normal mode. The offset before calibration in the first two columns is read differently: it is the hold of clock edge 2 in the calibrate bench's search, the trial of code 32 in calibration mode, so it carries the half step that CAL adds and the charge of the calibration short, and it is not the offset that the stage would show in normal mode at code 32. Without mismatch at ss the drift bench reads -0.15 mV in that calibration hold at both -40 and 105 C, against -0.45 and -0.50 mV in normal mode at code 32 (doc/offset_drift.txt, `make offset-drift`): the normal-mode figure lies about 0.3 mV, half a step, lower. The sigma of the column is the same in either mode to within that fixed shift, and the range that the trim must cover is read from the same calibration holds as the search reads. Each corner ran ten mismatch seeds.
+The offset after calibration is the mean of the two holds after READY with a zero input, in normal mode. The offset before calibration in the first two columns is read differently: it is the hold of clock edge 2 in the calibrate bench's search, the trial of code 32 in calibration mode, so it carries the half step that CAL adds and the charge of the calibration short, and it is not the offset that the stage would show in normal mode at code 32. Without mismatch at ss the drift bench reads -0.15 mV in that calibration hold at both -40 and 105 C, against -0.45 and -0.50 mV in normal mode at code 32 (the draw without mismatch of the 100-draw drift sweep, doc/offset_drift_100.txt): the normal-mode figure lies about 0.3 mV, half a step, lower. On the ten ss draws of that sweep the shift between the two modes at code 32 is 0.20 to 0.35 mV at -40 C, so the column's sigma is that of the normal-mode offset to within a few hundredths of a mV, and the range that the trim must cover is read from the same calibration holds as the search reads. Each corner ran ten mismatch seeds.
 
 <!-- corner_table: offsets -->
 | corner | seeds | calibration hold at code 32, min to max | the same, sigma | after calibration, min to max |
 |---|---|---|---|---|
-| tt | 10 | -4.43 to 5.65 mV | 2.85 mV | -0.78 to 0.86 mV |
-| ss_cold | 10 | -4.90 to 3.53 mV | 2.89 mV | -0.65 to 0.53 mV |
-| ss_hot | 10 | -4.51 to 4.32 mV | 2.35 mV | -1.11 to 0.34 mV |
-| ff_cold | 10 | -4.09 to 6.61 mV | 3.64 mV | -0.91 to 0.65 mV |
+| tt | 10 | -4.59 to 5.73 mV | 2.89 mV | -0.92 to 0.88 mV |
+| ss_cold | 10 | -4.95 to 3.58 mV | 2.91 mV | -0.81 to 0.53 mV |
+| ss_hot | 10 | -4.91 to 4.49 mV | 2.50 mV | -0.72 to 0.55 mV |
+| ff_cold | 10 | -4.04 to 6.61 mV | 3.63 mV | -0.81 to 0.69 mV |
 <!-- end -->
 
 ![offset histogram](offset_histogram.png)
@@ -106,7 +106,7 @@ The spread of the offset before calibration comes from benches of their own, whi
 | ss_hot | 0.676 | 21.62 | 20.95 | 2.63 (99) | 8.0 |
 | ff_cold | 0.864 | 27.64 | 26.81 | 3.56 (100) | 7.5 |
 
-The smaller side of the range is at least 7.3 sigma at every corner, and at no corner did a draw lie outside its own range (398 draws in all, the 99 ss draws counted at both temperatures). The step at ss_hot is 0.58 to 0.77 mV over the draws, within the 1.0 mV budget; at ff_cold it reaches 1.02 mV on one draw of 100. The step no longer grows with temperature as the fixed unit's did (0.61 to 0.92 mV from ss_cold to ss_hot before), so the range at ss_cold is now the same as before and the range at ss_hot smaller.
+The smaller side of the range is at least 7.3 sigma at every corner, and at no corner did a draw lie outside its own range (398 draws in all, the 99 ss draws counted at both temperatures). The step at ss_hot is 0.58 to 0.77 mV over the draws, within the 1.0 mV budget; at ff_cold it reaches 1.02 mV on one draw of 100. After calibration the worst offset over the ten seeds of each corner is -0.92 mV (tt seed 8), well inside the 4 mV limit (CI run of commit 4491953). The step no longer grows with temperature as the fixed unit's did (0.61 to 0.92 mV from ss_cold to ss_hot before), so the range at ss_cold is now the same as before and the range at ss_hot smaller.
 
 The code that the search finds at one temperature does not hold over the whole range on every draw: with the code found at the other end, the offset reaches 6.37 mV on one ff draw of 100 and stays within 3.91 mV on the 99 ss draws (doc/offset_drift_100.txt). The specification's offset row is for a calibration at the temperature of use, and it is met at every corner; over temperature the stage is to be calibrated again (doc/notes/offset-over-temperature.md).
 
@@ -116,14 +116,14 @@ The noise is an estimate, because ngspice has no periodic noise analysis and its
 
 | at 105 C, uV rms | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| total, estimate | 196.3 | 190.9 | 206.3 |
-| hold, from .noise | 165.0 | 161.9 | 173.3 |
+| total, estimate | 197.3 | 192.1 | 207.3 |
+| hold, from .noise | 166.2 | 163.2 | 174.5 |
 | sampled kT/C | 106.2 | 101.3 | 112.0 |
-| hold share of the feedback switches | 15.7 | 17.7 | 15.2 |
-| hold share of the trim DAC | 31.0 | 28.9 | 33.3 |
-| hold share of the OTA and the rest | 161.3 | 158.3 | 169.3 |
+| hold share of the feedback switches | 15.8 | 17.7 | 15.2 |
+| hold share of the trim DAC | 29.5 | 27.3 | 31.8 |
+| hold share of the OTA and the rest | 162.8 | 159.9 | 170.9 |
 
-The row (at most 250 uV rms) is met at every corner, and the stretch row (at most 180 uV rms) is missed at all three, by 11 to 26 uV (CI run of commit 06b90b6). The group of the OTA and the rest carries most of the hold part, and the kT/C part is set by the 1 pF capacitors. Each share is the hold noise that goes when its group's device noise is turned off. The drawn cells' extracted devices carry no list of quiet devices, so the sampler, the input switches, the comparator and the other blocks' devices stay in that group with the OTA, and the switches' share is that of the hold bench's stand-ins for the feedback switches.
+The row (at most 250 uV rms) is met at every corner, and the stretch row (at most 180 uV rms) is missed at all three, by 12 to 27 uV (CI run of commit 4491953). The group of the OTA and the rest carries most of the hold part, and the kT/C part is set by the 1 pF capacitors. Each share is the hold noise that goes when its group's device noise is turned off. The drawn cells' extracted devices carry no list of quiet devices, so the sampler, the input switches, the comparator and the other blocks' devices stay in that group with the OTA, and the switches' share is that of the hold bench's stand-ins for the feedback switches.
 
 Phase margins, from AC runs with the loop broken in hold:
 
@@ -145,7 +145,7 @@ Supply current at tt after calibration, each block's supply split out in one cal
 | clock generator, four bootstrapped switches, comparator, sampler, logic buffers | 59.2 | 300 |
 | total | 1068.7 | 1050 |
 
-The OTA is 0.252 mA and the DAC 8 uA over their budget lines, and the total 19 uA over the budget's 1.05 mA; the specification's supply-current row (at most 1.7 mA) is met at every corner, in the characteristics table above. This split predates the larger trim DAC and the bootstrapped switches' stiffer bleeder and has not been run again: block runs of 2026-12-25 give the DAC 59.5 uA at tt and each switch 38.6 uA at 20 MHz, and the calibrate bench gives 1.177 mA in all at tt.
+The OTA is 0.252 mA and the DAC 8 uA over their budget lines, and the total 19 uA over the budget's 1.05 mA; the specification's supply-current row (at most 1.7 mA) is met at every corner, in the characteristics table above. This split predates the larger trim DAC and the bootstrapped switches' stiffer bleeder and has not been run again: block runs of 2026-12-25 give the DAC 59.5 uA at tt and each switch 38.6 uA at 20 MHz, and the calibrate bench gives 1.222 mA in all at tt in the CI run of commit 4491953, with the DAC whose unit follows gm (1.177 mA before it).
 
 ## Area
 
@@ -172,18 +172,18 @@ model/sika_track.sv is the stage's real-number model, described in the README's 
 
 | parameter | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| OTA DC gain, dB | 65.68 | 64.63 | 60.56 | 69.68 |
-| gain-bandwidth in hold, MHz | 151.0 | 154.3 | 113.9 | 199.8 |
+| OTA DC gain, dB | 65.42 | 64.57 | 60.00 | 69.91 |
+| gain-bandwidth in hold, MHz | 151.2 | 154.4 | 114.1 | 199.6 |
 | feedback factor in hold | 0.946 | 0.950 | 0.946 | 0.948 |
 | input switch Ron, ohm | 20.7 | 29.3 | 31.8 | 15.6 |
 | VCMI, V | 0.445 | 0.243 | 0.302 | 0.593 |
 | PH1's fall after CLK rises, ns | 0.264 | 0.403 | 0.403 | 0.185 |
 | delay of the sampled input after CLK rises, ns | 0.088 | 0.212 | 0.188 | 0.033 |
-| injection offset at code 32, mV | -0.597 | -0.460 | -0.679 | -0.529 |
-| trim step, mV | 0.823 | 0.606 | 0.922 | 0.747 |
-| held-sample noise, uV rms | 174.6 | 150.2 | 190.9 | 161.1 |
+| injection offset at code 32, mV | -0.520 | -0.443 | -0.483 | -0.596 |
+| trim step, mV | 0.718 | 0.584 | 0.655 | 0.838 |
+| held-sample noise, uV rms | 174.9 | 150.3 | 192.1 | 161.0 |
 | final code, transistors and model | 31, 31 | 31, 31 | 31, 31 | 31, 31 |
-| largest difference of 16 held samples, mV | 0.367 | 0.445 | 0.528 | 0.306 |
+| largest difference of 16 held samples, mV | 0.369 | 0.445 | 0.528 | 0.306 |
 
 The agreement row holds the difference to 2 mV at every corner, and the worst is 0.528 mV at ss_hot, against 0.251 mV when the offset and the sampling instant were fitted on the record itself. The transistor record in this bench is 16 held samples of the sine bench's 9.0625 MHz, 0.8 Vpp input, not 64, to keep CI short.
 
@@ -212,7 +212,7 @@ With noise drawn on each sample, one bin of 511 holds on average 91 dB less than
 
 ![sika_bootswitch layout](sika_bootswitch_layout.png)
 
-The spectrum, settling and offset plots were drawn by `make plots RUN=/tmp/ci-check/build/signoff/sika_track` from the CI run of commit 06b90b6 (tcl/plot_data.tcl writes the data in doc/plots/, and the gnuplot scripts beside it draw the PNGs). Each plot names its run and the hash of the report it read.
+The spectrum, settling and offset plots were drawn by `make plots RUN=/tmp/ci-check/build/signoff/sika_track` from the CI run of commit 4491953 (tcl/plot_data.tcl writes the data in doc/plots/, and the gnuplot scripts beside it draw the PNGs). Each plot names its run and the hash of the report it read.
 
 The PH1D sweep is `make ph1d-sweep` at commit b4e978a (2026-12-24 23:06 UTC, 16 min), before the sampler and the switches were drawn and not run since, the transistor sine at tt with the pull-down of PH1D's driver narrowed, and lengthened for the last point, in copies of the sign-off deck (doc/ph1d_sweep.txt). Every point ran without failure.
 

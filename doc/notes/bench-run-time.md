@@ -68,3 +68,7 @@ Every stop falls 4.5 to 4.8 ns after a fall of CLK in calibration, while the clo
 Two other costs were measured on copies of the calibrate run at tt, run side by side: the 60 rppd segments of the four extracted switches (15 a switch, where the schematic has 5, because the layout draws each long resistor as segments joined in metal) cost 5% of the run (111 s with ideal resistors in their place against 118 s), and the 55 mohm series resistor of every cap_cmim 3.5% (114 s); neither sets the time points (8 259 and 8 272 against 8 278). The time points are set by the clock edges: 300 to 350 accepted points in the 5 ns after each edge of CLK and 5 in every other 5 ns, so the 22 edges of a calibrate run make about 85% of its points. Drawing each switch resistor as one device is left for the drawing of the remaining cells.
 
 The budget therefore stays in signoff/pending, with the best figure of the current netlists, 8 203 s in the CI run of 056b0f6, and 9 333 s in that of 61e8072.
+
+## The CI run of commit 4491953
+
+With the trim DAC whose unit follows gm (about twenty more schematic devices in every full-circuit bench), the bench runs summed to 8 518 s (calibrate 3 599 s over 44 runs, sine 1 918, startup 1 507, model 815), within the 9 000 s budget, on the same machine with no other work. The budget is met in the run that the README names, so it leaves signoff/pending; with 5% to spare it is not held against a run as slow as that of 61e8072, and any added run must first take time back.

@@ -99,6 +99,10 @@ The same sweep gives the trim coverage at both ends (doc/offset_drift_100.txt): 
 
 On the first ten draws the cross-held offset was met, but the margin was thin: the input pair's own drift, 1.2 mV rms at ss and 1.5 at ff, stays whatever the trim does, and a wider sample will hold draws beyond 4 mV unless the pair itself moves less. The pair's current-factor mismatch is the lever: a longer input pair (the 2 nm length spread is 1.5% of 0.13 um) belongs to the OTA's revision, as does the CMFB replica that follows the DAC's total current (review Y3), since the OTA is drawn and both touch it.
 
+## The derived codes against the search
+
+doc/offset_drift.txt compares the codes derived from the first ten draws of the 100-draw sweep with the codes that the calibrate bench printed for the same seeds at ss_cold and ss_hot in the CI run of commit 4491953, which has the same circuit. They are equal at both ends on 3 of the 10 draws (seeds 1, 9 and 10). On the others the calibrate bench's code is higher, never lower: at -40 C by one on five draws and by two on seed 6, at 105 C by one on five and by two on seeds 7 and 8. The first version of the derivation, run with tcl/offset_drift.tcl of commit b6be1b0 on the same logs, matched 4 of 10 (seeds 1, 2, 4 and 9), so neither is shown equal and the row cannot rest on them. A bias of one code or so has two likely causes, neither measured here: the search keeps a bit when the comparator says high, so its threshold is the comparator's own offset and not zero, and three straight lines through codes 0, 32 and 63 cannot show the error of each bit's own weight (each bit's units are one device, matched to 1.3% a unit), which each trial of the search sees. The next form of the bench holds each bit's code alone at each end and takes the comparator's decision on each hold, as the search does. With the calibrate bench's own codes, the cross-held offsets of those ten draws, read from the same holds, are at most 3.04 mV (seed 6, -40 C with the 105 C code 30).
+
 ## Not done
 
 - The offset_drift row is not in signoff/sika_track.toml. It is missed at ff on 100 draws, its derived codes are compared with the calibrate bench's in doc/offset_drift.txt, and its twenty runs of about 125 s would not fit the 9 000 s budget of one CI run, which is already missed. The row stands in signoff/pending with its best figure.
