@@ -19,6 +19,7 @@ package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] block.tcl]
 source [file join [file dirname [file normalize [info script]]] files.tcl]
 source [file join [file dirname [file normalize [info script]]] provenance.tcl]
+source [file join [file dirname [file normalize [info script]]] trim_coverage.tcl]
 
 namespace eval offset_drift {
     variable root $block::root
@@ -173,52 +174,40 @@ proc offset_drift::calibrate_result {run corner seed} {
 
 # RESULTS
 # TRIM COVERAGE
-# For each process and temperature end, over the draws that ran: the
-# calibration hold at code 32 (the offset before calibration, as the
-# calibrate and offset32 benches read it), its mean and sigma, the range on
-# each side (code 0 above code 32, code 63 below it), the smaller side's
-# mean over sigma, the step, and the draws whose offset lies beyond their
-# own range. HELD is a flat list of process and sample.
+# For each process and temperature end, over the draws that ran, the
+# statistics of the trim coverage bench (trim_coverage::summary) on the
+# calibration holds: the hold at code 32 is the offset before calibration,
+# as the calibrate and offset32 benches read it, and the range on each side
+# is the distance of the code 0 and code 63 holds from it. The step of each
+# draw is added. HELD is a flat list of process and sample.
 proc offset_drift::coverage {held} {
     variable ends
     set rows {}
     foreach process [lsort -unique [dict keys $held]] {
         foreach {end temp} $ends {
-            set offsets {}
-            set ups {}
-            set downs {}
+            set draws {}
             set steps {}
-            set outside 0
             foreach {name sample} $held {
                 if {$name ne $process} continue
                 set figures [dict get $sample $end]
                 dict with figures {
-                    lappend offsets $held32_mv
-                    lappend ups [expr {$held0_mv - $held32_mv}]
-                    lappend downs [expr {$held32_mv - $held63_mv}]
+                    lappend draws [dict create offset32_mv $held32_mv held0_mv $held0_mv held63_mv $held63_mv \
+                        above_mv [expr {$held0_mv - $held32_mv}] below_mv [expr {$held32_mv - $held63_mv}]]
                     lappend steps [expr {($held0_mv - $held63_mv) / 63.0}]
-                    if {$held0_mv <= 0.0 || $held63_mv >= 0.0} {
-                        incr outside
-                    }
                 }
             }
-            set count [llength $offsets]
+            set count [llength $draws]
             if {$count < 2} {
                 error "offset_drift: $process at $temp C has $count draws, too few for a sigma"
             }
-            set mean [expr {[tcl::mathop::+ {*}$offsets] / double($count)}]
-            set squares 0.0
-            foreach value $offsets {
-                set squares [expr {$squares + ($value - $mean) ** 2}]
+            set summary [trim_coverage::summary $draws]
+            dict with summary {
+                lappend rows [dict create process $process temp $temp count $count mean $mean_mv sigma $sigma_mv \
+                    up $above_mv least_up $above_least_mv down $below_mv least_down $below_least_mv \
+                    ratio $ratio outside $outside \
+                    step [expr {[tcl::mathop::+ {*}$steps] / double($count)}] \
+                    least_step [tcl::mathfunc::min {*}$steps] most_step [tcl::mathfunc::max {*}$steps]]
             }
-            set sigma [expr {sqrt($squares / ($count - 1))}]
-            set up [expr {[tcl::mathop::+ {*}$ups] / double($count)}]
-            set down [expr {[tcl::mathop::+ {*}$downs] / double($count)}]
-            lappend rows [dict create process $process temp $temp count $count mean $mean sigma $sigma \
-                up $up least_up [tcl::mathfunc::min {*}$ups] down $down least_down [tcl::mathfunc::min {*}$downs] \
-                ratio [expr {min($up, $down) / $sigma}] \
-                step [expr {[tcl::mathop::+ {*}$steps] / double($count)}] \
-                least_step [tcl::mathfunc::min {*}$steps] most_step [tcl::mathfunc::max {*}$steps] outside $outside]
         }
     }
     return $rows
@@ -314,10 +303,7 @@ proc offset_drift::main {arguments} {
         set channel [open [file join $folder drift.toml] w]
         puts -nonewline $channel [configuration]
         close $channel
-        set channel [open [file join $folder runs.txt] w]
-        puts $channel "runs made by: $command"
-        puts $channel "runs started: [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S UTC} -gmt 1]"
-        close $channel
+        provenance::write_runs $folder $command
         set signoff [expr {[info exists env(SIGNOFF)] ? $env(SIGNOFF) : "signoff"}]
         foreach {process corner} $corners {
             foreach {out count} [list nominal_$process 0 $process $samples] {
@@ -369,10 +355,7 @@ proc offset_drift::main {arguments} {
         lappend tables $process $draws $checks
     }
     set header [provenance::header tcl/offset_drift.tcl $command]
-    set record [file join $folder runs.txt]
-    if {[file exists $record]} {
-        lappend header {*}[split [string trim [files::read_text $record]] \n]
-    }
+    lappend header {*}[provenance::runs $folder]
     if {$run ne ""} {
         lappend header "calibrate codes read from: $run"
     }

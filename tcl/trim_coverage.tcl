@@ -123,7 +123,8 @@ proc trim_coverage::extracted {folder corner} {
 # Mean and sigma of the offset at code 32 with n - 1 in the sigma, the mean
 # and least range on each side, the smaller side over sigma, the distance
 # from the mean offset to the nearer end of the range over sigma, the draws
-# whose offset lies outside their own range, and the largest start-up drift.
+# whose offset lies outside their own range, and the largest start-up drift
+# where the samples carry one (the drift bench's holds have none).
 proc trim_coverage::summary {samples} {
     set count [llength $samples]
     if {$count < 2} {
@@ -134,6 +135,7 @@ proc trim_coverage::summary {samples} {
     }
     set outside 0
     set drift 0.0
+    set drifted 0
     set above_least Inf
     set below_least Inf
     foreach sample $samples {
@@ -146,7 +148,10 @@ proc trim_coverage::summary {samples} {
             }
             set above_least [expr {min($above_least, $above_mv)}]
             set below_least [expr {min($below_least, $below_mv)}]
-            set drift [expr {max($drift, $drift_mv)}]
+            if {[dict exists $sample drift_mv]} {
+                set drifted 1
+                set drift [expr {max($drift, [dict get $sample drift_mv])}]
+            }
         }
     }
     set mean [expr {$sum(offset32_mv) / $count}]
@@ -164,11 +169,15 @@ proc trim_coverage::summary {samples} {
         error "trim_coverage: code 0 is not above code 32 or code 63 not below it (above $above mV, below $below mV)"
     }
     set smaller [expr {min($above, $below)}]
-    return [dict create samples $count mean_mv $mean sigma_mv $sigma \
+    set result [dict create samples $count mean_mv $mean sigma_mv $sigma \
         above_mv $above below_mv $below above_least_mv $above_least below_least_mv $below_least \
         ratio [expr {$smaller / $sigma}] \
         nearer_ratio [expr {min($above + $mean, $below - $mean) / $sigma}] \
-        outside $outside drift_mv $drift]
+        outside $outside]
+    if {$drifted} {
+        dict set result drift_mv $drift
+    }
+    return $result
 }
 
 # RESULTS
@@ -258,10 +267,7 @@ proc trim_coverage::main {arguments} {
 
     if {$simulate} {
         file mkdir $folder
-        set channel [open [file join $folder runs.txt] w]
-        puts $channel "runs made by: $command"
-        puts $channel "runs started: [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S UTC} -gmt 1]"
-        close $channel
+        provenance::write_runs $folder $command
         set channel [open [file join $folder trim.toml] w]
         puts -nonewline $channel [configuration $trimdac]
         close $channel
@@ -279,10 +285,7 @@ proc trim_coverage::main {arguments} {
         lappend views "$corner: [join [extracted [file join $folder $corner] $corner] {, }]"
     }
     set header [provenance::header tcl/trim_coverage.tcl $command]
-    set record [file join $folder runs.txt]
-    if {[file exists $record]} {
-        lappend header {*}[split [string trim [files::read_text $record]] \n]
-    }
+    lappend header {*}[provenance::runs $folder]
     lappend header "trim DAC: $trimdac" "cells simulated from their layout: [join $views {; }]"
     set channel [open $results w]
     puts -nonewline $channel [results_text $header $rows]
