@@ -27,8 +27,8 @@ xns vgb ng VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u   
 * The difference of the pair's currents: both drains see equal NMOS
 * diodes, so they sit about 40 mV apart at every corner and temperature,
 * and the pair's output conductance adds almost no temperature term.
-* Mirrors of both currents meet at
-* vpu, where the diode xpu takes what the higher one has in excess.
+* Mirrors of both currents meet at vpu, where the diode xpu takes what the
+* higher one has in excess.
 xna da da VSS VSS sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; W/L 1 in moderate inversion, 0.5 mV threshold mismatch
 xnb db db VSS VSS sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; matched to xna
 xma pa da VSS VSS sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; copies the lower current, xra's
