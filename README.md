@@ -181,8 +181,8 @@ These are made by `signoff` alone, and the project writes no second script for t
 
 | what | measured | plan |
 |---|---|---|
-| `bash .ci/run` on a clean clone, wall time on 8 cores | 25 min 21 s, of which `make test` 1518 s (the CI run of commit 4491953); 26 min 2 s and 1559 s in the CI run of commit 056b0f6, 29 min 22 s and 1759 s in that of 61e8072, on the same machine | 30 min at most |
-| sign-off bench runs of signoff/sika_track.toml, each run folder's last file time less its first, summed | 8 518 s over 76 runs: calibrate 3599 (44 runs), sine 1918, startup 1507, model 815, stress 460, step 71, flow 48, droop 44, loop 22, noise 21, logic 13 (the CI run of commit 4491953); 8 203 s in the CI run of commit 056b0f6 and 9 333 s in that of 61e8072, whose netlists were the same as each other's | 9 000 s at most: met in this run and in 056b0f6's, missed in 61e8072's |
+| `bash .ci/run` on a clean clone, wall time on 8 cores | 25 min 21 s, of which `make test` 1518 s (the CI run of commit 4491953); 23 min 2 s and 1380 s in the CI run of commit 9269d5a; 26 min 2 s and 1559 s in the CI run of commit 056b0f6, 29 min 22 s and 1759 s in that of 61e8072, on the same machine | 30 min at most |
+| sign-off bench runs of signoff/sika_track.toml, each run folder's last file time less its first, summed | 8 518 s over 76 runs: calibrate 3599 (44 runs), sine 1918, startup 1507, model 815, stress 460, step 71, flow 48, droop 44, loop 22, noise 21, logic 13 (the CI run of commit 4491953); 7 364 s in the CI run of commit 9269d5a after it, whose circuits are the same and whose tables came out the same; 8 203 s in the CI run of commit 056b0f6 and 9 333 s in that of 61e8072, whose netlists were the same as each other's | 9 000 s at most: met in this run and in 056b0f6's, missed in 61e8072's |
 | spec group and planted faults of signoff/sika_track.toml | 1081 s and 391 s (4491953); 1048 s and 447 s (056b0f6) | |
 
 The sum is printed by `make run-time RUN=build/signoff/sika_track` (tcl/run_time.tcl) from the run folders of that CI run. The run before this work, the CI run of commit ecaa4dd, summed to 10 247 s with only the OTA extracted. The step, stress and droop benches now run without the logic from fixed CAL and TRIM levels, every transient has a step bound of its own, and every transient deck factors its matrix with KLU; each change was checked before and after at the worst corner of the figures it can move (doc/notes/bench-run-time.md). The calibrate bench's 44 runs and the sine and startup benches remain the largest parts. The same netlists gave 8 170 to 9 749 s in the project's CI runs on this machine, and 7 458 s in the fourth review's run on an idle one, a spread of about 30% from the machine's other load, so a figure is compared only within one run. The CI run of commit 61e8072, which changed only documents, came 14% slower than that of 056b0f6 on the same idle machine, every bench 10 to 20% slower. The CI run of commit 4491953, with the new trim DAC, summed to 8 518 s, within the budget by 5%, so the budget is met in the run that this README names but not with margin: a run as slow as 61e8072's would miss it. Three attempts to take time back from the logic benches by looser integration each stopped some calibrate runs with a time step too small, and were dropped (doc/notes/bench-run-time.md, "Looser integration for the logic benches"). The planted faults took 447 s against 360 s before, because the booster fault's copy now runs the sine at tt (431 s alone) where it ran four short loop benches.
